@@ -27,7 +27,7 @@ class Rules:
     NAMES = ("Act.a", "Act.b", "Act.c", "Gat.a", "Gat.b", "Gat.c", "Gat.d", "Cnt.a", "Cnt.b",
              "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f", "Cnt.g1", "Cnt.g2", "pSD.c", "pSD.c1", "pSD.i",
              "pSD.a", "NW.a", "NW.c", "NW.d", "NW.e", "M1.a", "M1.b", "M1.c1", "M1.d", "V1.a",
-             "V1.b", "V1.c1", "Mn.a", "Mn.b", "Mn.d", "Vn.a", "Vn.c1", "NW.b1", "LU.a")
+             "V1.b", "V1.c", "V1.c1", "Mn.a", "Mn.b", "Mn.d", "Vn.a", "Vn.c1", "NW.b1", "LU.a")
 
     def __init__(self, technology=None):
         self.tech = technology or tech()
@@ -97,7 +97,7 @@ def metal1_column(cell, rules, m1, x_centre, y_low, y_high, grow_to=None):
 
 
 def draw_mos(cell, rules, type_name, w, l, nf, bulk, gate="top", extend=0.0, contact=False,
-             source_first=True):
+             grow="away"):
     """Fingers along x with the channel between y = 0 and y = w.
 
     Returns the source and drain column centres and the gate pad box, if any.
@@ -140,7 +140,7 @@ def draw_mos(cell, rules, type_name, w, l, nf, bulk, gate="top", extend=0.0, con
         box(cell, activ, 0, 0, total, width)
 
     # source and drain contacts, Metal1 grown away from the gate side
-    away = "down" if gate == "top" else "up"
+    away = ("down" if gate == "top" else "up") if grow == "away" else None
     metal = []
     for centre in columns:
         ys = contact_row(sd_high - sd_low, rules)

@@ -26,6 +26,8 @@ def validate(name, values, rules=None):
         geometry.check_mos(*_mos_params(merged), rules)
         if merged["gate"] not in ("top", "bottom"):
             raise ParameterError(f"gate must be top or bottom, not {merged['gate']!r}")
+        if merged["grow"] not in ("away", "both"):
+            raise ParameterError(f"grow must be away or both, not {merged['grow']!r}")
         if not isinstance(merged["extend"], (int, float)) or merged["extend"] < 0:
             raise ParameterError(f"extend must be a length of at least 0, not {merged['extend']!r}")
     elif name == "tap_strip":
@@ -51,7 +53,7 @@ class _Base(db.PCellDeclarationHelper):
 
 class MosStrip(_Base):
     DEFAULTS = {"type": "sg13_lv_nmos", "w": 0.74, "l": 0.13, "nf": 1, "bulk": "VSS",
-                "gate": "top", "extend": 0.0, "contact": False}
+                "gate": "top", "extend": 0.0, "contact": False, "grow": "away"}
 
     def display_text_impl(self):
         return f"mos_strip({self.type} w={self.w} l={self.l} nf={self.nf} bulk={self.bulk})"
@@ -59,11 +61,12 @@ class MosStrip(_Base):
     def produce_impl(self):
         values = validate("mos_strip", self.values())
         geometry.draw_mos(self.cell, Rules(), *_mos_params(values), gate=values["gate"],
-                          extend=values["extend"], contact=values["contact"])
+                          extend=values["extend"], contact=values["contact"], grow=values["grow"])
 
 
 class TapStrip(_Base):
-    DEFAULTS = {"type": "ptap1", "length": 1.0, "net": "VSS", "height": 0.0, "recognition": True}
+    DEFAULTS = {"type": "ptap1", "length": 1.0, "net": "VSS", "height": 0.0, "recognition": True,
+                "well": True}
 
     def display_text_impl(self):
         return f"tap_strip({self.type} length={self.length} net={self.net})"
@@ -71,7 +74,8 @@ class TapStrip(_Base):
     def produce_impl(self):
         values = validate("tap_strip", self.values())
         geometry.draw_tap(self.cell, Rules(), values["type"], values["length"], values["net"],
-                          height=values["height"] or None, recognition=values["recognition"])
+                          height=values["height"] or None, recognition=values["recognition"],
+                          well=values["well"])
 
 
 class NwellIsland(_Base):

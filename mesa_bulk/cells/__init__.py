@@ -1,0 +1,25 @@
+"""Cell generators and the pins that each cell's LEF carries."""
+
+from pathlib import Path
+
+from ..lef import write_lef
+from . import inv_mb, pstr
+
+POWER = {"VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND")}
+
+CELLS = {
+    "INV_MB": (inv_mb.build, dict({"A": "INPUT", "Y": "OUTPUT", "BP": "INOUT"}, **POWER)),
+    "PSTR": (pstr.build, dict({"A": "INPUT", "Y": "OUTPUT"}, **POWER)),
+}
+
+
+def build(names, out_dir, lef_dir):
+    written = []
+    for name in names:
+        generator, pins = CELLS[name]
+        canvas = generator()
+        gds = canvas.write(Path(out_dir))
+        lef = Path(lef_dir) / f"{name}.lef"
+        write_lef(gds, name, pins, lef, row=False)
+        written += [gds, lef]
+    return written

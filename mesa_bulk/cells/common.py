@@ -1,0 +1,145 @@
+"""Shared drawing steps of the cell generators."""
+
+from pathlib import Path
+
+import klayout.db as db
+
+from ..pcells import make_pcell
+from ..pcells.geometry import ParameterError, Rules, box, snap_up, um
+from ..schematic import read_schematic
+from ..tech import DBU, SITE_HEIGHT, SITE_WIDTH
+
+RAIL_WIDTH = 0.44
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+SCHEMATICS = ROOT / "schematics"
+
+
+class CellError(RuntimeError):
+    pass
+
+
+def devices_of(cell_name):
+    """Device sizes of a cell, keyed by device name without its X prefix."""
+    path = SCHEMATICS / f"{cell_name}.spice"
+    subcircuits = read_schematic(path)
+    if cell_name not in subcircuits:
+        raise CellError(f"{path} has no subcircuit {cell_name}")
+    return {device.name[1:] if device.name[:1] in "xX" else device.name: device
+            for device in subcircuits[cell_name].devices}
+
+
+def ports_of(cell_name):
+    path = SCHEMATICS / f"{cell_name}.spice"
+    return read_schematic(path)[cell_name].ports
+
+
+class Canvas:
+    """One cell under construction, with the rules and layers at hand."""
+
+    def __init__(self, name, sites, rows=1):
+        self.layout = db.Layout()
+        self.layout.dbu = DBU
+        self.rules = Rules()
+        self.cell = self.layout.create_cell(name)
+        self.name = name
+        self.width = um(SITE_WIDTH) * sites
+        self.height = um(SITE_HEIGHT) * rows
+        if self.width % um(SITE_WIDTH) or self.height % um(SITE_HEIGHT):
+            raise CellError(f"{name} is off the CoreSite grid")
+        box(self.cell, self.layer("prBoundary"), 0, 0, self.width, self.height)
+
+    def layer(self, name):
+        return self.rules.layer(self.layout, name)
+
+    def rect(self, name, left, bottom, right, top):
+        if right <= left or top <= bottom:
+            raise CellError(f"{self.name}: empty {name} box ({left}, {bottom}, {right}, {top})")
+        box(self.cell, self.layer(name), left, bottom, right, top)
+        return db.Box(left, bottom, right, top)
+
+    def place(self, pcell, values, x, y, rotation=0, mirror=False):
+        try:
+            variant = make_pcell(self.layout, pcell, values, self.rules)
+        except ParameterError as error:
+            raise CellError(f"{self.name}: {error}") from None
+        trans = db.Trans(rotation, mirror, x, y)
+        self.cell.insert(db.CellInstArray(variant.cell_index(), trans))
+        return variant
+
+    def pin(self, metal, net, shape):
+        """Pin shape on the metal's pin purpose, with its label at the centre."""
+        self.rect(f"{metal}:pin", shape.left, shape.bottom, shape.right, shape.top)
+        self.cell.shapes(self.layer(f"{metal}:text")).insert(db.Text(net, db.Trans(shape.center())))
+
+    def rails(self, rows=1):
+        """Metal1 rails on the row edges, VSS at the bottom.
+
+        A block keeps every wire inside its outline, so the outer rails are half the kit's
+        0.44 um and an inner rail is whole. Abutted blocks and kit rows make them whole.
+        """
+        half = um(RAIL_WIDTH) // 2
+        nets = []
+        for row in range(rows + 1):
+            y = row * um(SITE_HEIGHT)
+            net = "VSS" if row % 2 == 0 else "VDD"
+            shape = self.rect("Metal1", 0, max(0, y - half), self.width, min(self.height, y + half))
+            self.pin("Metal1", net, shape)
+            nets.append((net, shape))
+        return nets
+
+    def edge_tap(self, type_name, net, edge):
+        """Tap under an outer rail, kept inside the outline, strapped to the rail."""
+        rules = self.rules
+        tall = rules.Cnt_a + 2 * rules.Cnt_c
+        if type_name == "ptap1":
+            inset, side = rules.pSD_c1, rules.Act_b // 2
+        else:
+            inset, side = rules.NW_e, rules.NW_e
+        centre = inset + tall // 2 if edge == "bottom" else self.height - inset - tall // 2
+        self.place("tap_strip", {"type": type_name, "length": (self.width - 2 * side) * DBU, "net": net,
+                                 "well": False}, side, centre)
+        if type_name == "ptap1":
+            # implant to the edges, so that the neighbours' implants merge
+            reach = inset + tall + rules.pSD_c1
+            if edge == "bottom":
+                self.rect("pSD", 0, 0, self.width, reach)
+            else:
+                self.rect("pSD", 0, self.height - reach, self.width, self.height)
+        rail = um(RAIL_WIDTH) // 2
+        m1_half = rules.Cnt_a // 2 + rules.M1_c1
+        if edge == "bottom":
+            self.rect("Metal1", 0, 0, self.width, max(rail, centre + m1_half))
+        else:
+            self.rect("Metal1", 0, min(self.height - rail, centre - m1_half), self.width, self.height)
+        return centre
+
+    def contact(self, x, y):
+        half = self.rules.Cnt_a // 2
+        return self.rect("Cont", x - half, y - half, x + half, y + half)
+
+    def via1(self, x, y):
+        half = self.rules.V1_a // 2
+        via = self.rect("Via1", x - half, y - half, x + half, y + half)
+        return via
+
+    def poly_contact(self, x, y, m1_box=None):
+        """Cont on GatPoly at (x, y), with the poly and Metal1 around it."""
+        rules = self.rules
+        half = rules.Cnt_a // 2
+        self.contact(x, y)
+        self.rect("GatPoly", x - half - rules.Cnt_d, y - half - rules.Cnt_d,
+                  x + half + rules.Cnt_d, y + half + rules.Cnt_d)
+        if m1_box is None:
+            wide = snap_up(rules.M1_area / (rules.Cnt_a + 2 * rules.M1_c1))
+            m1_box = db.Box(x - wide // 2, y - half - rules.M1_c1, x + wide - wide // 2, y + half + rules.M1_c1)
+        return self.rect("Metal1", m1_box.left, m1_box.bottom, m1_box.right, m1_box.top)
+
+    def write(self, out_dir):
+        out = Path(out_dir) / f"{self.name}.gds"
+        out.parent.mkdir(parents=True, exist_ok=True)
+        self.layout.cleanup()
+        options = db.SaveLayoutOptions()
+        options.write_context_info = False
+        self.layout.write(str(out), options)
+        return out

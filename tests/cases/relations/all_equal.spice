@@ -1,0 +1,7 @@
+* all four at 0.15u: both strict inequalities broken, both equalities hold
+.subckt PSTR A Y VDD VSS
+XM4 N1 A VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XM5 N1 A VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XM6 Y N1 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XM7 Y N1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+.ends PSTR
