@@ -1,0 +1,43 @@
+# mesa-bulk: build the library from source and sign it off
+
+PYTHON ?= python3
+CONFIG := signoff/mesa_bulk.toml
+CELLS :=
+
+.PHONY: all install library check signoff test pending clean
+
+all: install library
+
+install:
+	$(PYTHON) -m pip install --quiet --no-build-isolation -e '.[test]'
+
+library:
+	$(PYTHON) -m mesa_bulk build $(CELLS)
+
+# CI entry: fresh build, the whole signoff run, the project's tests, then the open items
+check: clean
+	@mkdir -p build
+	@date +%s > build/check.start
+	$(MAKE) --no-print-directory library
+	@date +%s > build/check.built
+	$(MAKE) --no-print-directory signoff
+	@date +%s > build/check.signed
+	$(MAKE) --no-print-directory test
+	@date +%s > build/check.tested
+	@$(MAKE) --no-print-directory pending
+	@$(PYTHON) -c "import pathlib as p; t=[int(p.Path(f'build/check.{s}').read_text()) for s in ('start','built','signed','tested')]; \
+	print(f'check times: build {t[1]-t[0]} s, signoff {t[2]-t[1]} s, pytest {t[3]-t[2]} s')"
+
+signoff:
+	signoff run $(CONFIG)
+
+test:
+	$(PYTHON) -m pytest -q
+
+pending:
+	@echo "---- signoff/pending (open items) ----"
+	@grep -v '^#' signoff/pending | grep -v '^$$' || true
+	@echo "---- $$(grep -cv '^#\|^$$' signoff/pending) open items ----"
+
+clean:
+	rm -rf build
