@@ -1,0 +1,163 @@
+Design review
+=============
+
+The plan was reviewed before design work started, by reviewers who read only the
+requirements and the plan and worked concrete cases through it. A second set of cases came
+later from reading the plan and the specification again. Each row below is a failing case
+that held for the plan, with its fix and the test or run that covers it. "Not built yet"
+means that the part is still on ``signoff/pending`` and its covering run comes with it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - INV_MB alone has P+ in an NWell with no tie, so LU.a fails on the cell itself
+       (AOI21_MB likewise)
+     - blocks the first cell
+     - INV_MB carries its own ntap1 on BP inside the island, off the VDD rail, strapped to
+       the BP Metal2 track. The cell is four sites wide
+     - ``signoff run`` drc item INV_MB (no violation, LU.a included). AOI21_MB is not
+       built yet
+   * - 2
+     - A deaf sensor never crosses VDD/2, the bisection climbs to its top end and prints
+       100, which meets the row. A stuck-high sensor prints 0.1 and passes too
+     - planted fault missed
+     - Both ends run first. No crossing at LET 100 prints 1000 and a crossing at LET 0.1
+       prints 0, against locked rows of 0.1 to 100
+     - not built yet: the planted fault "INV_MB's bulk strapped to VDD" failing the
+       threshold rows
+   * - 3
+     - Below threshold OUT has no VDD/2 crossing, so ``.meas`` fails and the whole strike
+       run is void
+     - correct design fails
+     - A width is 0 where OUT does not cross, those measures are in the bench's may_fail,
+       and width_drop and stretch_margin use only the grid LETs above threshold
+     - not built yet: a strike bench case in tests/cases whose lowest grid LET is below
+       threshold
+   * - 4
+     - PSTR's first stage trips near 0.44 V, so SENSE measured at VDD/2 credits the
+       stretcher with the input's own slope and a 1 ps margin passes a stretcher that does
+       not stretch
+     - check cannot fail
+     - SENSE is measured at PSTR's own switching voltage, from a DC sweep on the same
+       netlist and corner
+     - not built yet: the planted fault "M4 and M5 widths exchanged" failing
+       stretch_margin, and a trip-point test on a plain inverter against its hand value
+   * - 5
+     - Under a layout fault signoff probes only nets labelled in the top cell, and the
+       sensor output sits two levels down, so the fault shows as a crash
+     - planted fault missed
+     - SENSE is a labelled port of PSBBICS_P, of every slice and of SLICE_SET_P
+     - not built yet: the planted faults, each reported as caught
+   * - 6
+     - Magic's extraction gives the NWell no junction to the substrate, about a third of
+       BP's capacitance, so thresholds read low
+     - headline figures wrong
+     - The slice generator writes each island's area and perimeter, and the bench adds the
+       kit's ddnwpsub diode from BP to VSS
+     - not built yet: a test that the bench diode matches SLICE10's drawn island. The
+       missing junction is already visible in ``build/extracted/INV_MB.spice``, where BP
+       has only wiring capacitance to VSS
+   * - 7
+     - From LET 4 the strike current exceeds what the struck NMOS sinks, the struck
+       drain's junction to BP conducts and charge loops back into BP
+     - figures misread
+     - The bench reports y0_peak, bp_min and the charge through M1 at each LET and flags
+       forward-biased LETs
+     - not built yet: one flagged LET against a hand estimate in the strike study
+   * - 8
+     - Kit cells reach up to 0.30 um past a side edge, so a 2.04 um side margin leaves
+       1.74 um of PWell, under NW.b1
+     - routed DRC depends on placement
+     - The side margin is NW.b1 + 0.30 um, rounded up to whole sites
+     - not built yet: the kit-neighbour DRC test cell around SLICE10_PSBBICS_P
+   * - 9
+     - KLayout catches an exception in a PCell's produce step and returns a cell that
+       holds only the error text, so run.py wrote a file and exited 0 for bad input
+     - bad input passes
+     - Parameters are validated in one plain function before any cell is made, the made
+       cell is checked for shapes and error text, and run.py exits non-zero without writing
+     - ``tests/test_pcells.py`` and ``tests/test_run.py``: each PCell limit just past and
+       at, type nokit, an empty bulk name and a garbled deck
+   * - 10
+     - At threshold the stretched width tends to zero, so comparing it with the latch's
+       least SET pulse width says nothing
+     - latch check meaningless
+     - The strike bench loads OUT with ALARM_LATCH and finds the least LET that sets Q,
+       which must lie within 2 percent of threshold_let_N
+     - not built yet: the latch threshold row, added with the latch
+   * - 11
+     - The platform grid has only followpins and top-metal stripes, and the halo cuts the
+       rows around a macro, so nothing reaches the slice's rails
+     - routed block unpowered
+     - The block has its own PDN script with a macro grid to supply pins above Metal3, and
+       the flow checks every supply net before routing
+     - not built yet: signoff's routed lvs and the flow's supply check
+   * - 12
+     - The CI budget was set for 8 cores. On 2 cores, with one thread per ngspice run, it
+       reaches about 150 minutes
+     - CI fails on every landing
+     - The budget is set for 2 cores from counted runs, and each planted fault is caught
+       by the shortest run that sees it
+     - CI step times in ``doc/ci_times.rst``, measured with each landing
+
+Second review
+-------------
+
+Nothing was simulated for these cases, and none of the parts that they concern is built
+yet. Each case holds for the plan as written, so each has a row on ``signoff/pending``
+whose reason states the rule that the part must meet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With no strike, all ten inputs of SLICE10 rise together and ten PMOS drains fall
+       by 1.2 V. Through about 1 fF of junction each, that pulls some 12 fC out of BP
+       (LET 0.55), so a sensor with a threshold of 0.3 meets every row and still raises an
+       alarm on ordinary switching
+     - false alarms
+     - A bench with no strike switches every monitored input together, in both directions
+       with fast edges, at tt and ss. OUT must stay below VDD/2 and, once the latch exists,
+       Q must stay low
+     - not built yet: pending row ``strike:quiet_switching``
+   * - R2
+     - The flow buffers top-level inputs, and a kit buffer drives the 0.8 V VG bias to
+       1.2 V. M3 then sinks about twice its current and the threshold rises, while DRC and
+       LVS both pass
+     - weak strikes missed
+     - Port buffering is off for VG and its net is dont_touch. The final netlist is checked
+       for a direct path from the block pin to the slice's VG and for no kit cell on it
+     - not built yet: pending row ``block:vg_unbuffered``
+   * - R3
+     - A strike just after the latch is cleared sets Q again before the synchroniser sees
+       a 0, so no rising edge is counted, CLR never pulses again and every later strike is
+       lost
+     - counter locks up
+     - Count the rising edge of the synchronised Q and hold CLR until that Q returns low.
+       The dead time in which strikes merge is documented
+     - not built yet: pending row ``block:clear_handshake``, with a strike in each cycle
+       of the handshake
+   * - R4
+     - Just above threshold OUT only just passes VDD/2 and its width is near 0 ps, while
+       SENSE is clearly wider. The stretch row samples only LET 1, 2, 4, 10, 60 and 100, so
+       the negative margin there is never reported
+     - requirement missed unseen
+     - The margin is also measured at 1.01, 1.03 and 1.1 times each threshold. The LET
+       where widening begins is found, and any band below it stays on the pending list
+     - not built yet: pending row ``strike:stretch_near_threshold``
