@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/mesa_bulk.toml
 CELLS :=
 
-.PHONY: all install library check signoff test pending clean
+.PHONY: all install library relations check signoff test pending clean
 
 all: install library
 
@@ -14,11 +14,14 @@ install:
 library:
 	$(PYTHON) -m mesa_bulk build $(CELLS)
 
+relations:
+	$(PYTHON) -m mesa_bulk relations schematics/*.spice
+
 # CI entry: fresh build, the whole signoff run, the project's tests, then the open items
 check: clean
 	@mkdir -p build
 	@date +%s > build/check.start
-	$(MAKE) --no-print-directory library
+	$(MAKE) --no-print-directory library relations
 	@date +%s > build/check.built
 	$(MAKE) --no-print-directory signoff
 	@date +%s > build/check.signed

@@ -1,9 +1,4 @@
-"""Pulse stretcher width check: W_M4 = W_M7, W_M5 = W_M6, W_M5 > W_M4, W_M6 > W_M7.
-
-python -m mesa_bulk.relations schematics/*.spice
-prints PASS, FAIL or N/A per file; exits 1 when a file fails or none holds PSTR, 2 on a
-schematic error.
-"""
+"""Width relations of the pulse stretcher in every schematic that holds PSTR."""
 
 import sys
 

@@ -1,10 +1,4 @@
-"""Reader for the project's hand-written SPICE schematics (schematics/*.spice).
-
-Read: .subckt NAME PORTS... / .ends [NAME], '*' comments, '+' continuations, an .end that
-stops the file, MOS lines `XNAME d g s b sg13_lv_nmos|sg13_lv_pmos w=.. l=.. [ng=..] [m=..]`
-and instance lines `XNAME nets... SUBCKT`. Anything else is a SchematicError naming the file
-and line. Lengths are kept in um; w is the total width of all fingers.
-"""
+"""Reader for the hand-written SPICE schematics in schematics/."""
 
 import re
 from dataclasses import dataclass, field, replace

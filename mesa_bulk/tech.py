@@ -102,7 +102,10 @@ def read_text_layers(path):
     for line in path.read_text().splitlines():
         fields = line.split()
         if len(fields) == 4 and fields[0] == "NAME" and fields[1].endswith("/PIN"):
-            labels[fields[1][:-4]] = (int(fields[2]), int(fields[3]))
+            try:
+                labels[fields[1][:-4]] = (int(fields[2]), int(fields[3]))
+            except ValueError:
+                raise DeckError(f"garbled label row in {path}: {line.strip()}") from None
     return labels
 
 
