@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/mesa_bulk.toml
 CELLS :=
 
-.PHONY: all install library relations check signoff test pending clean
+.PHONY: all install library relations check signoff crosscheck test pending clean
 
 all: install library
 
@@ -23,7 +23,7 @@ check: clean
 	@date +%s > build/check.start
 	$(MAKE) --no-print-directory library relations
 	@date +%s > build/check.built
-	$(MAKE) --no-print-directory signoff
+	$(MAKE) --no-print-directory signoff crosscheck
 	@date +%s > build/check.signed
 	$(MAKE) --no-print-directory test
 	@date +%s > build/check.tested
@@ -33,6 +33,10 @@ check: clean
 
 signoff:
 	signoff run $(CONFIG)
+
+# our own comparisons with hand values, read from signoff's figures
+crosscheck:
+	$(PYTHON) -m mesa_bulk.hand
 
 test:
 	$(PYTHON) -m pytest -q

@@ -41,7 +41,7 @@ def main(values, out_dir=None):
 def _klayout_values():
     # -rd name=value arrives as a global variable of this script
     names = ("cell", "type", "w", "l", "nf", "bulk", "gate", "extend", "contact", "length", "net",
-             "height", "recognition", "width", "out")
+             "height", "recognition", "width", "left", "bottom", "right", "top", "out")
     found = {}
     for name in names:
         if name in globals() and isinstance(globals()[name], str):

@@ -3,13 +3,16 @@
 from pathlib import Path
 
 from ..lef import write_lef
-from . import inv_mb, pstr
+from . import bbics_p, inv_mb, psbbics_p, pstr
 
 POWER = {"VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND")}
 
 CELLS = {
     "INV_MB": (inv_mb.build, dict({"A": "INPUT", "Y": "OUTPUT", "BP": "INOUT"}, **POWER)),
     "PSTR": (pstr.build, dict({"A": "INPUT", "Y": "OUTPUT"}, **POWER)),
+    "BBICS_P": (bbics_p.build, dict({"BP": "INOUT", "VG": "INPUT", "OUT": "OUTPUT"}, **POWER)),
+    "PSBBICS_P": (psbbics_p.build, dict({"BP": "INOUT", "VG": "INPUT", "SENSE": "OUTPUT", "OUT": "OUTPUT"},
+                                        **POWER)),
 }
 
 

@@ -35,7 +35,11 @@ def ports_of(cell_name):
 
 
 class Canvas:
-    """One cell under construction, with the rules and layers at hand."""
+    """One cell under construction, with the rules and layers at hand.
+
+    A view (see ``view``) draws a sub-cell's shapes into the same cell through a
+    transformation, so that assembled cells come out flat apart from the PCell variants.
+    """
 
     def __init__(self, name, sites, rows=1):
         self.layout = db.Layout()
@@ -43,11 +47,29 @@ class Canvas:
         self.rules = Rules()
         self.cell = self.layout.create_cell(name)
         self.name = name
+        self.trans = db.Trans()
+        self.labels = True
         self.width = um(SITE_WIDTH) * sites
         self.height = um(SITE_HEIGHT) * rows
         if self.width % um(SITE_WIDTH) or self.height % um(SITE_HEIGHT):
             raise CellError(f"{name} is off the CoreSite grid")
         box(self.cell, self.layer("prBoundary"), 0, 0, self.width, self.height)
+
+    def view(self, sites, rows=1, x=0, y=0, mirror=False, labels=False):
+        """A region of this cell for another generator, placed at (x, y) of this view.
+
+        With mirror the region is flipped about its own horizontal centre line, as a
+        mirrored row is.
+        """
+        region = object.__new__(Canvas)
+        region.layout, region.rules, region.cell = self.layout, self.rules, self.cell
+        region.name = self.name
+        region.width = um(SITE_WIDTH) * sites
+        region.height = um(SITE_HEIGHT) * rows
+        local = db.Trans(0, True, x, y + region.height) if mirror else db.Trans(0, False, x, y)
+        region.trans = self.trans * local
+        region.labels = labels
+        return region
 
     def layer(self, name):
         return self.rules.layer(self.layout, name)
@@ -55,22 +77,26 @@ class Canvas:
     def rect(self, name, left, bottom, right, top):
         if right <= left or top <= bottom:
             raise CellError(f"{self.name}: empty {name} box ({left}, {bottom}, {right}, {top})")
-        box(self.cell, self.layer(name), left, bottom, right, top)
-        return db.Box(left, bottom, right, top)
+        shape = db.Box(left, bottom, right, top)
+        self.cell.shapes(self.layer(name)).insert(shape.transformed(self.trans))
+        return shape
 
     def place(self, pcell, values, x, y, rotation=0, mirror=False):
         try:
             variant = make_pcell(self.layout, pcell, values, self.rules)
         except ParameterError as error:
             raise CellError(f"{self.name}: {error}") from None
-        trans = db.Trans(rotation, mirror, x, y)
+        trans = self.trans * db.Trans(rotation, mirror, x, y)
         self.cell.insert(db.CellInstArray(variant.cell_index(), trans))
         return variant
 
     def pin(self, metal, net, shape):
         """Pin shape on the metal's pin purpose, with its label at the centre."""
+        if not self.labels:
+            return
         self.rect(f"{metal}:pin", shape.left, shape.bottom, shape.right, shape.top)
-        self.cell.shapes(self.layer(f"{metal}:text")).insert(db.Text(net, db.Trans(shape.center())))
+        text = db.Text(net, self.trans * db.Trans(shape.center()))
+        self.cell.shapes(self.layer(f"{metal}:text")).insert(text)
 
     def rails(self, rows=1):
         """Metal1 rails on the row edges, VSS at the bottom.
@@ -122,6 +148,10 @@ class Canvas:
         half = self.rules.V1_a // 2
         via = self.rect("Via1", x - half, y - half, x + half, y + half)
         return via
+
+    def via2(self, x, y):
+        half = self.rules.Vn_a // 2
+        return self.rect("Via2", x - half, y - half, x + half, y + half)
 
     def poly_contact(self, x, y, m1_box=None):
         """Cont on GatPoly at (x, y), with the poly and Metal1 around it."""

@@ -14,15 +14,21 @@ BP_TRACK = (2.43, 2.73)
 
 
 def build():
+    canvas = Canvas("INV_MB", SITES)
+    draw(canvas)
+    return canvas
+
+
+def draw(canvas):
+    """Draw the cell into a canvas or a view of one."""
     devices = devices_of("INV_MB")
     nmos, pmos = devices["MN"], devices["MP"]
-    canvas = Canvas("INV_MB", SITES)
     rules = canvas.rules
     width, height = canvas.width, canvas.height
     canvas.rails()
 
     # substrate tie under VSS
-    tap_y = canvas.edge_tap("ptap1", "VSS", "bottom")
+    canvas.edge_tap("ptap1", "VSS", "bottom")
 
     # transistors on one gate line
     x0, n_y, p_y = um(ACTIV_LEFT), um(NMOS_BOTTOM), um(PMOS_BOTTOM)
@@ -74,4 +80,4 @@ def build():
     canvas.via1(tap_x, via_y)
     track = canvas.rect("Metal2", 0, track_low, width, track_high)
     canvas.pin("Metal2", "BP", track)
-    return canvas
+    return {"A": a_pin, "Y": y_pin, "BP": track}

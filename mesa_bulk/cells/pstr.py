@@ -28,6 +28,13 @@ def columns(left, w, l, nf, rules):
 
 
 def build():
+    canvas = Canvas("PSTR", SITES)
+    draw(canvas)
+    return canvas
+
+
+def draw(canvas):
+    """Draw the cell into a canvas or a view of one."""
     devices = devices_of("PSTR")
     m4, m5, m6, m7 = (devices[name] for name in ("M4", "M5", "M6", "M7"))
     for device, kind in ((m4, "pmos"), (m5, "nmos"), (m6, "pmos"), (m7, "nmos")):
@@ -36,7 +43,6 @@ def build():
     if m5.ng % 2 == 0 or m6.ng % 2 == 0 or m4.ng != 1 or m7.ng != 1:
         raise CellError("PSTR: the layout wants M4 and M7 as one finger and M5 and M6 as an odd count")
 
-    canvas = Canvas("PSTR", SITES)
     rules = canvas.rules
     width, height = canvas.width, canvas.height
     half = rules.Cnt_a // 2
@@ -142,4 +148,4 @@ def build():
 
     if c6[-1] + offset + half + rules.Cnt_c + rules.NW_c > width:
         raise CellError("PSTR: devices do not fit the cell width")
-    return canvas
+    return {"A": a_pad, "Y": y_track}

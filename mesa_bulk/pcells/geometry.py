@@ -1,5 +1,7 @@
 """Drawing code behind the MesaBulk PCells, in integer database units."""
 
+import math
+
 import klayout.db as db
 
 from ..tech import DBU, DEVICE_TYPES, TAP_TYPES, tech
@@ -27,7 +29,8 @@ class Rules:
     NAMES = ("Act.a", "Act.b", "Act.c", "Gat.a", "Gat.b", "Gat.c", "Gat.d", "Cnt.a", "Cnt.b",
              "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f", "Cnt.g1", "Cnt.g2", "pSD.c", "pSD.c1", "pSD.i",
              "pSD.a", "NW.a", "NW.c", "NW.d", "NW.e", "M1.a", "M1.b", "M1.c1", "M1.d", "V1.a",
-             "V1.b", "V1.c", "V1.c1", "Mn.a", "Mn.b", "Mn.d", "Vn.a", "Vn.c1", "NW.b1", "LU.a")
+             "V1.b", "V1.c", "V1.c1", "Mn.a", "Mn.b", "Mn.d", "Vn.a", "Vn.c1", "NW.b1", "LU.a",
+             "NW.b", "pSD.b", "Act.e", "pSD.l")
 
     def __init__(self, technology=None):
         self.tech = technology or tech()
@@ -35,6 +38,8 @@ class Rules:
             setattr(self, name.replace(".", "_"), um(self.tech.rule(name)))
         self.M1_area = self.tech.rule("M1.d") / DBU / DBU
         self.Mn_area = self.tech.rule("Mn.d") / DBU / DBU
+        self.Act_hole = self.tech.rule("Act.e") / DBU / DBU
+        self.pSD_hole = self.tech.rule("pSD.l") / DBU / DBU
 
     def layer(self, layout, name):
         layer, datatype = self.tech.layer(name)
@@ -229,42 +234,50 @@ def check_tap(type_name, length, net, rules):
     check_net(net, "net")
 
 
-def draw_tap(cell, rules, type_name, length, net, height=None, recognition=True, well=True):
-    """A contacted tap along x from 0 to length, centred on y = 0."""
+def draw_tap(cell, rules, type_name, length, net, height=None, recognition=True, well=True,
+             trans=None):
+    """A contacted tap along x from 0 to length, centred on y = 0, then moved by trans."""
     layout = cell.layout()
-    activ = rules.layer(layout, "Activ")
-    cont = rules.layer(layout, "Cont")
-    m1 = rules.layer(layout, "Metal1")
+    trans = trans or db.Trans()
+
+    def put(name, shape):
+        cell.shapes(rules.layer(layout, name)).insert(shape.transformed(trans))
+
     run = um(length)
     tall = max(um(height) if height else 0, rules.Cnt_a + 2 * rules.Cnt_c)
     half = tall // 2
-    box(cell, activ, 0, -half, run, half)
-    for x in contact_row(run, rules):
-        box(cell, cont, x - rules.Cnt_a // 2, -rules.Cnt_a // 2, x + rules.Cnt_a // 2, rules.Cnt_a // 2)
+    put("Activ", db.Box(0, -half, run, half))
     xs = contact_row(run, rules)
+    for x in xs:
+        put("Cont", db.Box(x - rules.Cnt_a // 2, -rules.Cnt_a // 2, x + rules.Cnt_a // 2, rules.Cnt_a // 2))
     m1_left = xs[0] - rules.Cnt_a // 2 - rules.M1_c1
     m1_right = xs[-1] + rules.Cnt_a // 2 + rules.M1_c1
     m1_half = max(rules.Cnt_a // 2, snap_up(rules.M1_area / (m1_right - m1_left) / 2))
-    box(cell, m1, m1_left, -m1_half, m1_right, m1_half)
-    text = rules.layer(layout, "TEXT")
+    metal = db.Box(m1_left, -m1_half, m1_right, m1_half)
+    put("Metal1", metal)
     if type_name == "ptap1":
-        psd = rules.layer(layout, "pSD")
         enclose = max(rules.pSD_c1, snap_up((rules.pSD_a - tall) / 2))
-        box(cell, psd, -rules.pSD_c1, -half - enclose, run + rules.pSD_c1, half + enclose)
-        if recognition:
-            substrate = rules.layer(layout, "Substrate")
-            box(cell, substrate, 0, -half, run, half)
-            cell.shapes(text).insert(db.Text("sub!", db.Trans(db.Point(run // 2, 0))))
+        put("pSD", db.Box(-rules.pSD_c1, -half - enclose, run + rules.pSD_c1, half + enclose))
+    elif well:
+        grow = max(rules.NW_e, snap_up((rules.NW_a - tall) / 2))
+        put("NWell", db.Box(-rules.NW_e, -half - grow, run + rules.NW_e, half + grow))
+    tap_marks(cell, rules, type_name, db.Box(0, -half, run, half).transformed(trans), recognition)
+    put("Metal1:text", db.Text(net, db.Trans(db.Point(run // 2, 0))))
+    return metal.transformed(trans)
+
+
+def tap_marks(cell, rules, type_name, activ, recognition):
+    """The kit's tap recognition on one piece of tap Activ: Substrate and sub! or the well text."""
+    if not recognition:
+        return
+    layout = cell.layout()
+    centre = db.Point(activ.left + activ.width() // 2, activ.bottom + activ.height() // 2)
+    if type_name == "ptap1":
+        box(cell, rules.layer(layout, "Substrate"), activ.left, activ.bottom, activ.right, activ.top)
+        name = "sub!"
     else:
-        if well:
-            nwell = rules.layer(layout, "NWell")
-            grow = max(rules.NW_e, snap_up((rules.NW_a - tall) / 2))
-            box(cell, nwell, -rules.NW_e, -half - grow, run + rules.NW_e, half + grow)
-        if recognition:
-            cell.shapes(text).insert(db.Text("well", db.Trans(db.Point(run // 2, 0))))
-    label = rules.layer(layout, "Metal1:text")
-    cell.shapes(label).insert(db.Text(net, db.Trans(db.Point(run // 2, 0))))
-    return db.Box(m1_left, -m1_half, m1_right, m1_half)
+        name = "well"
+    cell.shapes(rules.layer(layout, "TEXT")).insert(db.Text(name, db.Trans(centre)))
 
 
 def check_island(width, height, net, rules):
@@ -293,3 +306,106 @@ def island_for(devices, rules):
     for device in devices:
         region.insert(device)
     return region.bbox().enlarged(rules.NW_c, rules.NW_c)
+
+
+# guard rings
+
+def ring_band(rules):
+    """Width of the ring's Activ, one contact with its enclosure."""
+    return 2 * ((rules.Cnt_a + 2 * rules.Cnt_c) // 2)
+
+
+def well_grow(rules):
+    return max(rules.NW_e, snap_up((rules.NW_a - ring_band(rules)) / 2))
+
+
+def ring_least_inner(type_name, rules):
+    # the NWell hole of an ntap1 ring must stay NW.b wide, so its inner box is NW.b plus the
+    # well enclosure on both sides
+    if type_name == "ntap1":
+        return max(rules.Act_b, rules.NW_b + 2 * well_grow(rules))
+    return rules.Act_b
+
+
+def check_ring(type_name, left, bottom, right, top, net, rules):
+    if type_name not in TAP_TYPES:
+        raise ParameterError(f"unknown tap type {type_name!r}; expected one of {', '.join(TAP_TYPES)}")
+    edges = (("left", left), ("bottom", bottom), ("right", right), ("top", top))
+    for name, value in edges:
+        if (not isinstance(value, (int, float)) or isinstance(value, bool)
+                or not math.isfinite(value)):
+            raise ParameterError(f"{name} must be a number in um, not {value!r}")
+        if um(value) % 5:
+            raise ParameterError(f"{name} must lie on the 5 nm grid, not {value}")
+    least = ring_least_inner(type_name, rules)
+    width, height = um(right) - um(left), um(top) - um(bottom)
+    for name, size in (("width", width), ("height", height)):
+        if size < least:
+            raise ParameterError(f"inner {name} = {size * DBU:.3f} um is under the least inner space "
+                                 f"of a {type_name} ring ({least * DBU:.3f} um)")
+    if width * height < rules.Act_hole:
+        raise ParameterError(f"inner box {width * DBU:.3f} x {height * DBU:.3f} um is under the "
+                             f"Activ enclosed area Act.e ({rules.Act_hole * DBU * DBU:.3f} um2)")
+    check_net(net, "net")
+
+
+def draw_ring(cell, rules, type_name, left, bottom, right, top, net, recognition=True):
+    """A closed tap ring whose inner Activ edges lie on the given box (um)."""
+    layout = cell.layout()
+    inner = db.Box(um(left), um(bottom), um(right), um(top))
+    band = ring_band(rules)
+    half = band // 2
+    span = inner.width() + 2 * band
+
+    # bottom and top strips over the full outer width
+    for y in (inner.bottom - half, inner.top + half):
+        draw_tap(cell, rules, type_name, span * DBU, net, recognition=recognition, well=False,
+                 trans=db.Trans(inner.left - band, y))
+
+    # left and right strips between them
+    # Their contacts stay Cnt.b clear of the strips' corner contacts, so a short side can
+    # be left without any.
+    activ = rules.layer(layout, "Activ")
+    cont = rules.layer(layout, "Cont")
+    keep = max(rules.Cnt_c, rules.Cnt_b - (half - rules.Cnt_a // 2))
+    column = inner.height() - 2 * keep
+    ys = []
+    if column >= rules.Cnt_a:
+        offset = inner.bottom + keep - rules.Cnt_c
+        ys = [offset + y for y in contact_row(column + 2 * rules.Cnt_c, rules)]
+    for x in (inner.left - band, inner.right):
+        side = db.Box(x, inner.bottom, x + band, inner.top)
+        box(cell, activ, side.left, side.bottom, side.right, side.top)
+        centre = x + half
+        for y in ys:
+            box(cell, cont, centre - rules.Cnt_a // 2, y - rules.Cnt_a // 2,
+                centre + rules.Cnt_a // 2, y + rules.Cnt_a // 2)
+        tap_marks(cell, rules, type_name, side, recognition)
+
+    # Metal1 ring along the contact centre line
+    metal = max(rules.Cnt_a, rules.M1_a)
+    outside = half + metal // 2
+    frame(cell, rules.layer(layout, "Metal1"), inner.enlarged(outside, outside),
+          inner.enlarged(outside - metal, outside - metal))
+
+    # implant or well on both sides of the ring
+    if type_name == "ptap1":
+        grow = max(rules.pSD_c1, snap_up((rules.pSD_a - band) / 2))
+        hole = inner.enlarged(-grow, -grow)
+        # A pSD hole under pSD.b or pSD.l is filled rather than flagged. No device fits in
+        # such a ring anyway.
+        if min(hole.width(), hole.height()) < rules.pSD_b or hole.area() < rules.pSD_hole:
+            hole = None
+        frame(cell, rules.layer(layout, "pSD"), inner.enlarged(band + grow, band + grow), hole)
+    else:
+        grow = well_grow(rules)
+        frame(cell, rules.layer(layout, "NWell"), inner.enlarged(band + grow, band + grow),
+              inner.enlarged(-grow, -grow))
+    return inner.enlarged(band, band)
+
+
+def frame(cell, layer, outer, hole=None):
+    shape = db.Region(outer)
+    if hole is not None:
+        shape -= db.Region(hole)
+    cell.shapes(layer).insert(shape)

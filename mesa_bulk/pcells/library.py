@@ -12,6 +12,10 @@ def _mos_params(values):
     return (values["type"], values["w"], values["l"], values["nf"], values["bulk"])
 
 
+def _ring_params(values):
+    return tuple(values[key] for key in ("type", "left", "bottom", "right", "top", "net"))
+
+
 def validate(name, values, rules=None):
     """Check one PCell's parameters before any cell is made; raises ParameterError."""
     rules = rules or Rules()
@@ -34,6 +38,10 @@ def validate(name, values, rules=None):
         geometry.check_tap(merged["type"], merged["length"], merged["net"], rules)
     elif name == "nwell_island":
         geometry.check_island(merged["width"], merged["height"], merged["net"], rules)
+    elif name == "guard_ring":
+        geometry.check_ring(*_ring_params(merged), rules)
+        if not isinstance(merged["recognition"], bool):
+            raise ParameterError(f"recognition must be true or false, not {merged['recognition']!r}")
     return merged
 
 
@@ -89,7 +97,22 @@ class NwellIsland(_Base):
         geometry.draw_island(self.cell, Rules(), values["width"], values["height"], values["net"])
 
 
-PCELLS = {"mos_strip": MosStrip, "tap_strip": TapStrip, "nwell_island": NwellIsland}
+class GuardRing(_Base):
+    DEFAULTS = {"type": "ptap1", "left": 0.0, "bottom": 0.0, "right": 3.0, "top": 2.0, "net": "VSS",
+                "recognition": True}
+
+    def display_text_impl(self):
+        return (f"guard_ring({self.type} {self.left},{self.bottom} to {self.right},{self.top} "
+                f"net={self.net})")
+
+    def produce_impl(self):
+        values = validate("guard_ring", self.values())
+        geometry.draw_ring(self.cell, Rules(), *_ring_params(values),
+                           recognition=values["recognition"])
+
+
+PCELLS = {"mos_strip": MosStrip, "tap_strip": TapStrip, "nwell_island": NwellIsland,
+          "guard_ring": GuardRing}
 
 
 class MesaBulkLibrary(db.Library):

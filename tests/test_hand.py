@@ -1,0 +1,64 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from mesa_bulk import hand
+
+CASES = Path(__file__).resolve().parent / "cases" / "hand"
+
+
+def test_current_against_worked_example():
+    # worked by hand: (0.8 - 0.515) / (1.2 - 0.445) = 0.37748, to the power 1.3 is 0.28209
+    value = hand.nmos_current_ua(0.15, 0.8, 0.6, 1.2)
+    assert value == pytest.approx(480 * 0.15 * 0.28209, rel=1e-3)
+
+
+def test_trip_scales_with_width_and_bias():
+    assert hand.bbics_trip_ua(0.30, 0.8, 1.2) == pytest.approx(2 * hand.bbics_trip_ua(0.15, 0.8, 1.2))
+    assert hand.bbics_trip_ua(0.15, 0.9, 1.2) > hand.bbics_trip_ua(0.15, 0.8, 1.2)
+
+
+def test_gate_below_threshold_is_refused():
+    with pytest.raises(hand.HandError):
+        hand.nmos_current_ua(0.15, 0.4, 0.6, 1.2)
+
+
+@pytest.mark.parametrize("measured, expected", [(1.49, True), (1.51, False), (1 / 1.49, True), (1 / 1.51, False)])
+def test_ratio_limit_both_ways(measured, expected):
+    ok, ratio = hand.agree(measured, 1.0)
+    assert ok is expected
+    assert ratio == pytest.approx(measured)
+
+
+def test_factor_of_two_fails_either_way():
+    assert not hand.agree(2.0, 1.0)[0]
+    assert not hand.agree(1.0, 2.0)[0]
+
+
+def test_non_positive_values_fail():
+    with pytest.raises(hand.HandError):
+        hand.agree(0.0, 1.0)
+    with pytest.raises(hand.HandError):
+        hand.agree(1.0, -1.0)
+
+
+def test_read_value_picks_the_corner():
+    assert hand.read_value(CASES / "values.csv", "bbics_trip_current", "tt") == 22.0
+    assert hand.read_value(CASES / "values.csv", "bbics_trip_current", "ss") == 13.4
+
+
+@pytest.mark.parametrize("name, row", [("missing.csv", "bbics_trip_current"), ("garbled.csv", "bbics_trip_current"),
+                                       ("no_columns.csv", "bbics_trip_current"), ("values.csv", "nokit_row")])
+def test_bad_values_fail(name, row):
+    with pytest.raises(hand.HandError):
+        hand.read_value(CASES / name, row, "tt")
+
+
+def test_command_passes_and_fails(tmp_path):
+    assert hand.main(["--values", str(CASES / "values.csv")]) == 0
+    far = tmp_path / "far.csv"
+    far.write_text("row,where,value,unit,netlist\nbbics_trip_current,tt,44.0,uA,layout\n")
+    assert hand.main(["--values", str(far)]) == 1
+    assert hand.main(["--values", str(tmp_path / "none.csv")]) == 1
+    assert not math.isnan(hand.bbics_trip_ua(0.15, 0.8, 1.2))

@@ -1,0 +1,13 @@
+// BBICS_P port list only: a current sensor with an analog input, so it has no logic model
+`timescale 1ns/10ps
+`celldefine
+module BBICS_P (BP, VG, OUT, VDD, VSS);
+
+	inout BP;
+	input VG;
+	output OUT;
+	inout VDD;
+	inout VSS;
+
+endmodule
+`endcelldefine
