@@ -6,7 +6,7 @@ import klayout.db as db
 
 from .tech import SITE_HEIGHT, SITE_WIDTH, DeckError, tech
 
-METALS = ("Metal1", "Metal2", "Metal3")
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4")
 DIRECTIONS = ("INPUT", "OUTPUT", "INOUT", "FEEDTHRU")
 USES = ("SIGNAL", "ANALOG", "POWER", "GROUND", "CLOCK")
 SITE = "CoreSite"

@@ -33,13 +33,17 @@ LAYER_VARIABLES = {
     "Via2": "via2_drw",
     "Metal3": "metal3_drw",
     "Metal3:pin": "metal3_pin",
+    "Via3": "via3_drw",
+    "Metal4": "metal4_drw",
+    "Metal4:pin": "metal4_pin",
     "TEXT": "text_drw",
     "prBoundary": "prboundary_drw",
 }
 
 # Label layers are not in the DRC deck; the kit's stream map gives them as NAME purpose 25
 # on the metal layer number.
-LABEL_OF = {"Metal1": "Metal1:text", "Metal2": "Metal2:text", "Metal3": "Metal3:text"}
+LABEL_OF = {"Metal1": "Metal1:text", "Metal2": "Metal2:text", "Metal3": "Metal3:text",
+            "Metal4": "Metal4:text"}
 
 
 class DeckError(RuntimeError):

@@ -3,7 +3,7 @@
 from pathlib import Path
 
 from ..lef import write_lef
-from . import bbics_p, inv_mb, psbbics_p, pstr
+from . import bbics_p, inv_mb, psbbics_p, pstr, slice_end
 
 POWER = {"VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND")}
 
@@ -11,6 +11,7 @@ CELLS = {
     "INV_MB": (inv_mb.build, dict({"A": "INPUT", "Y": "OUTPUT", "BP": "INOUT"}, **POWER)),
     "PSTR": (pstr.build, dict({"A": "INPUT", "Y": "OUTPUT"}, **POWER)),
     "BBICS_P": (bbics_p.build, dict({"BP": "INOUT", "VG": "INPUT", "OUT": "OUTPUT"}, **POWER)),
+    "SLICE_END": (slice_end.build, dict({"BP": "INOUT"}, **POWER)),
     "PSBBICS_P": (psbbics_p.build, dict({"BP": "INOUT", "VG": "INPUT", "SENSE": "OUTPUT", "OUT": "OUTPUT"},
                                         **POWER)),
 }

@@ -48,6 +48,7 @@ class Canvas:
         self.cell = self.layout.create_cell(name)
         self.name = name
         self.trans = db.Trans()
+        self.local = db.Trans()
         self.labels = True
         self.width = um(SITE_WIDTH) * sites
         self.height = um(SITE_HEIGHT) * rows
@@ -55,24 +56,36 @@ class Canvas:
             raise CellError(f"{name} is off the CoreSite grid")
         box(self.cell, self.layer("prBoundary"), 0, 0, self.width, self.height)
 
-    def view(self, sites, rows=1, x=0, y=0, mirror=False, labels=False):
+    def view(self, sites, rows=1, x=0, y=0, mirror=False, flip=False, labels=False):
         """A region of this cell for another generator, placed at (x, y) of this view.
 
         With mirror the region is flipped about its own horizontal centre line, as a
-        mirrored row is.
+        mirrored row is, and with flip about its vertical centre line.
         """
         region = object.__new__(Canvas)
         region.layout, region.rules, region.cell = self.layout, self.rules, self.cell
         region.name = self.name
         region.width = um(SITE_WIDTH) * sites
         region.height = um(SITE_HEIGHT) * rows
-        local = db.Trans(0, True, x, y + region.height) if mirror else db.Trans(0, False, x, y)
+        if mirror and flip:
+            local = db.Trans(2, False, x + region.width, y + region.height)
+        elif mirror:
+            local = db.Trans(0, True, x, y + region.height)
+        elif flip:
+            local = db.Trans(2, True, x + region.width, y)
+        else:
+            local = db.Trans(0, False, x, y)
+        region.local = local
         region.trans = self.trans * local
         region.labels = labels
         return region
 
     def layer(self, name):
         return self.rules.layer(self.layout, name)
+
+    def outward(self, shape):
+        """A box of this view in the coordinates of the view it was made from."""
+        return shape.transformed(self.local)
 
     def rect(self, name, left, bottom, right, top):
         if right <= left or top <= bottom:
@@ -148,6 +161,10 @@ class Canvas:
         half = self.rules.V1_a // 2
         via = self.rect("Via1", x - half, y - half, x + half, y + half)
         return via
+
+    def via3(self, x, y):
+        half = self.rules.Vn_a // 2
+        return self.rect("Via3", x - half, y - half, x + half, y + half)
 
     def via2(self, x, y):
         half = self.rules.Vn_a // 2

@@ -320,8 +320,7 @@ def well_grow(rules):
 
 
 def ring_least_inner(type_name, rules):
-    # the NWell hole of an ntap1 ring must stay NW.b wide, so its inner box is NW.b plus the
-    # well enclosure on both sides
+    # ntap1 keeps its NWell hole (inner box less the well enclosure) at NW.b
     if type_name == "ntap1":
         return max(rules.Act_b, rules.NW_b + 2 * well_grow(rules))
     return rules.Act_b
@@ -363,8 +362,8 @@ def draw_ring(cell, rules, type_name, left, bottom, right, top, net, recognition
                  trans=db.Trans(inner.left - band, y))
 
     # left and right strips between them
-    # Their contacts stay Cnt.b clear of the strips' corner contacts, so a short side can
-    # be left without any.
+    # Their contacts keep Cnt.b from the corner contacts of the strips above and below, so
+    # a short side is left without any.
     activ = rules.layer(layout, "Activ")
     cont = rules.layer(layout, "Cont")
     keep = max(rules.Cnt_c, rules.Cnt_b - (half - rules.Cnt_a // 2))

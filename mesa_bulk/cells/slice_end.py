@@ -1,0 +1,148 @@
+"""SLICE_END layout: the end of a slice's BP island, its ties and the well separation."""
+
+import math
+
+from ..pcells.geometry import Rules, snap_up, um
+from ..tech import SITE_WIDTH
+from . import inv_mb
+from .common import Canvas, CellError
+
+ISLAND_SITES = 2
+SUPPLY_WIDTH = 0.60        # Metal4 supply stripes
+SUPPLY_X = {"VSS": 0.30, "VDD": 1.50}
+STRAP_WIDTH = 0.30         # Metal2 strap that joins the rows' BP tracks
+
+
+def separation_sites(rules):
+    """PWell kept between the island and the cell's outer edge, in whole sites.
+
+    Kit cells reach 0.30 um past their side edges with NWell, so a kit neighbour needs
+    NW.b1 plus that overhang. The same width serves against the sensor's VDD NWell.
+    """
+    overhang = um(0.30)
+    return math.ceil((rules.NW_b1 + overhang) / um(SITE_WIDTH))
+
+
+def sites(rules):
+    return separation_sites(rules) + ISLAND_SITES
+
+
+def build():
+    canvas = Canvas("SLICE_END", sites(Rules()), rows=2)
+    draw(canvas)
+    return canvas
+
+
+def draw(canvas, sensor_bp=None):
+    """Draw the cell into a canvas or a view of one.
+
+    The island is on the right, the separation on the left. sensor_bp, a (bottom, top)
+    pair in um, makes the BP strap reach down to the sensor's BP track.
+    """
+    rules = canvas.rules
+    width, height = canvas.width, canvas.height
+    row = height // 2
+    half = rules.Cnt_a // 2
+    island_left = separation_sites(rules) * um(SITE_WIDTH)
+    if width - island_left < um(SITE_WIDTH):
+        raise CellError("SLICE_END: no room for the island end")
+
+    # rails, with the substrate ties under both VSS rails
+    canvas.rails(rows=2)
+    canvas.edge_tap("ptap1", "VSS", "bottom")
+    canvas.edge_tap("ptap1", "VSS", "top")
+
+    # guard ring side: a ptap column through both rows, contacted away from the VDD rail
+    tall = rules.Cnt_a + 2 * rules.Cnt_c
+    ring_x = island_left // 2 - tall // 2 + um(SITE_WIDTH) // 2
+    ring_bottom = rules.pSD_c1
+    canvas.rect("Activ", ring_x, ring_bottom, ring_x + tall, height - ring_bottom)
+    canvas.rect("pSD", ring_x - rules.pSD_c1, 0, ring_x + tall + rules.pSD_c1, height)
+    rail_half = um(0.44) // 2
+    clear = tall + rules.pSD_c1 + rules.Cnt_b
+    for low, high in ((clear, row - rail_half - rules.M1_b),
+                      (row + rail_half + rules.M1_b, height - clear)):
+        strip(canvas, ring_x + tall // 2, low, high)
+        canvas.rect("Metal1", ring_x + tall // 2 - half, 0 if low < row else low,
+                    ring_x + tall // 2 + half, high if low < row else height)
+
+    # island end, as high as INV_MB's island in both rows
+    island_bottom = um(inv_mb.PMOS_BOTTOM) - rules.NW_c
+    canvas.rect("NWell", island_left, island_bottom, width, height - island_bottom)
+
+    # BP ties: an ntap column in the island, contacted in each row
+    tie_x = island_left + rules.NW_e
+    tie_bottom = island_bottom + rules.NW_e
+    canvas.rect("Activ", tie_x, tie_bottom, tie_x + tall, height - tie_bottom)
+    tie_centre = tie_x + tall // 2
+    tracks = [(um(inv_mb.BP_TRACK[0]), um(inv_mb.BP_TRACK[1]))]
+    tracks.append((height - tracks[0][1], height - tracks[0][0]))
+    for low, high in ((tie_bottom, row - rail_half - rules.M1_b),
+                      (row + rail_half + rules.M1_b, height - tie_bottom)):
+        strip(canvas, tie_centre, low, high)
+    for low, high in tracks:
+        middle = (low + high) // 2
+        landing = rules.V1_a // 2
+        canvas.rect("Metal1", tie_centre - landing - rules.V1_c, middle - landing - rules.V1_c1,
+                    tie_centre + landing + rules.V1_c, middle + landing + rules.V1_c1)
+        canvas.via1(tie_centre, middle)
+        canvas.rect("Metal2", tie_centre - um(STRAP_WIDTH) // 2, low, width, high)
+
+    # BP strap joining the rows, and down to the sensor's track where asked
+    strap_low = tracks[0][0] if sensor_bp is None else min(um(sensor_bp[0]), tracks[0][0])
+    strap = canvas.rect("Metal2", tie_centre - um(STRAP_WIDTH) // 2, strap_low,
+                        tie_centre + um(STRAP_WIDTH) // 2, tracks[1][1])
+    canvas.pin("Metal2", "BP", strap)
+
+    # supply stripes on Metal4, stacked down to the rails
+    stripes = supply_stripes(canvas)
+    return {"BP": strap, "tracks": tracks, "island": (island_left, island_bottom), "stripes": stripes}
+
+
+def strip(canvas, x, low, high):
+    """Contacts and Metal1 along a tap column between low and high."""
+    rules = canvas.rules
+    half = rules.Cnt_a // 2
+    pitch = rules.Cnt_a + rules.Cnt_b
+    count = max(1, (high - low - rules.Cnt_a) // pitch + 1)
+    first = low + (high - low - (count - 1) * pitch) // 2
+    first -= first % 5
+    for i in range(count):
+        canvas.contact(x, first + i * pitch)
+    canvas.rect("Metal1", x - half, first - half - rules.M1_c1, x + half, first + (count - 1) * pitch + half + rules.M1_c1)
+
+
+def supply_stripes(canvas):
+    """VSS and VDD Metal4 stripes over the separation, with via stacks to the rails."""
+    height = canvas.height
+    stripe = um(SUPPLY_WIDTH)
+    found = {}
+    for net, rails in (("VSS", (0, height)), ("VDD", (height // 2,))):
+        x0 = um(SUPPLY_X[net])
+        shape = canvas.rect("Metal4", x0, 0, x0 + stripe, height)
+        canvas.pin("Metal4", net, shape)
+        found[net] = shape
+        for y in rails:
+            stack(canvas, x0 + stripe // 2, y)
+    return found
+
+
+def stack(canvas, x, rail_y):
+    """Via1 to Via3 on a rail at rail_y, kept inside the cell at its edges."""
+    rules = canvas.rules
+    height = canvas.height
+    via = rules.V1_a
+    pad = max(via + 2 * rules.V1_c1, snap_up(rules.Mn_area / (via + 2 * rules.V1_c1), 10))
+    tall = via + 2 * rules.V1_c1
+    if rail_y == 0:
+        low = 0
+    elif rail_y == height:
+        low = height - tall
+    else:
+        low = rail_y - tall // 2
+    centre = low + tall // 2
+    for metal in ("Metal2", "Metal3"):
+        canvas.rect(metal, x - pad // 2, low, x + pad // 2, low + tall)
+    canvas.via1(x, centre)
+    canvas.via2(x, centre)
+    canvas.via3(x, centre)
