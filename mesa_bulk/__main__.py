@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import relations
+from . import neighbours, relations
 from . import slice as slices
 from .cells import CELLS, build
 from .cells.common import CellError
@@ -58,6 +58,7 @@ def main(argv=None):
         if "slices" in names:
             written += slices.write_library(args.out, args.lef, args.schematics, args.verilog)
             written += slices.write_benches(args.benches)
+            written += neighbours.write(args.out, args.schematics, args.benches)[0]
         for path in written:
             print(f"wrote {path}")
     except failures as error:

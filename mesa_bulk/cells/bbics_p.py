@@ -9,8 +9,8 @@ SITES = 5
 
 # placement, in um from the cell's lower left
 PMOS_LEFT = 0.34
-NMOS_BOTTOM = 0.66
-PMOS_BOTTOM = 1.62
+NMOS_BOTTOM = 0.50
+PMOS_BOTTOM = 1.46
 BP_TRACK = 0.30            # Metal2 width, centred on M1's gate contact
 VG_Y = 2.20                # Metal3 track and the VG contact
 
@@ -84,7 +84,7 @@ def draw(canvas):
     poly_top = vg_y + half + rules.Cnt_d
     extend = (vg_y - half - rules.Cnt_d) - (channel + um(m3.w) + rules.Gat_c)
     canvas.place("mos_strip", {"type": "sg13_lv_nmos", "w": m3.w, "l": m3.l, "nf": 1, "bulk": "VSS",
-                               "gate": "top", "extend": extend * 1e-3, "grow": "both"}, m3_left, channel)
+                               "gate": "top", "extend": extend * 1e-3, "grow": "gate"}, m3_left, channel)
     if s3 + half + rules.Cnt_c + rules.Act_b // 2 > width:
         raise CellError("BBICS_P: M3 does not fit the cell width")
 

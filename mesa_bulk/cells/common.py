@@ -112,46 +112,31 @@ class Canvas:
         self.cell.shapes(self.layer(f"{metal}:text")).insert(text)
 
     def rails(self, rows=1):
-        """Metal1 rails on the row edges, VSS at the bottom.
+        """Metal1 rails of the kit's width, centred on the row edges, VSS at the bottom.
 
-        A block keeps every wire inside its outline, so the outer rails are half the kit's
-        0.44 um and an inner rail is whole. Abutted blocks and kit rows make them whole.
+        The rails reach half their width past the outline, as the kit's do, so that a kit
+        row abutting the block shares them.
         """
         half = um(RAIL_WIDTH) // 2
         nets = []
         for row in range(rows + 1):
             y = row * um(SITE_HEIGHT)
             net = "VSS" if row % 2 == 0 else "VDD"
-            shape = self.rect("Metal1", 0, max(0, y - half), self.width, min(self.height, y + half))
+            shape = self.rect("Metal1", 0, y - half, self.width, y + half)
             self.pin("Metal1", net, shape)
             nets.append((net, shape))
         return nets
 
     def edge_tap(self, type_name, net, edge):
-        """Tap under an outer rail, kept inside the outline, strapped to the rail."""
-        rules = self.rules
-        tall = rules.Cnt_a + 2 * rules.Cnt_c
-        if type_name == "ptap1":
-            inset, side = rules.pSD_c1, rules.Act_b // 2
-        else:
-            inset, side = rules.NW_e, rules.NW_e
-        centre = inset + tall // 2 if edge == "bottom" else self.height - inset - tall // 2
-        self.place("tap_strip", {"type": type_name, "length": (self.width - 2 * side) * DBU, "net": net,
-                                 "well": False}, side, centre)
-        if type_name == "ptap1":
-            # implant to the edges, so that the neighbours' implants merge
-            reach = inset + tall + rules.pSD_c1
-            if edge == "bottom":
-                self.rect("pSD", 0, 0, self.width, reach)
-            else:
-                self.rect("pSD", 0, self.height - reach, self.width, self.height)
-        rail = um(RAIL_WIDTH) // 2
-        m1_half = rules.Cnt_a // 2 + rules.M1_c1
-        if edge == "bottom":
-            self.rect("Metal1", 0, 0, self.width, max(rail, centre + m1_half))
-        else:
-            self.rect("Metal1", 0, min(self.height - rail, centre - m1_half), self.width, self.height)
-        return centre
+        """Tap centred under an outer rail, its contacts on site centres as in kit cells.
+
+        Kit cells put their taps there too, so an abutting kit row or side neighbour
+        lands its contacts on ours.
+        """
+        y = 0 if edge == "bottom" else self.height
+        self.place("tap_strip", {"type": type_name, "length": self.width * DBU, "net": net,
+                                 "well": type_name == "ntap1", "pitch": SITE_WIDTH}, 0, y)
+        return y
 
     def contact(self, x, y):
         half = self.rules.Cnt_a // 2

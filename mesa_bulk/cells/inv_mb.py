@@ -7,10 +7,10 @@ SITES = 4
 
 # placement, in um from the cell's lower left
 ACTIV_LEFT = 0.31
-NMOS_BOTTOM = 0.66
-PMOS_BOTTOM = 2.02
+NMOS_BOTTOM = 0.50
+PMOS_BOTTOM = 1.90
 TAP_LEFT = 1.38
-BP_TRACK = (2.43, 2.73)
+BP_TRACK = (2.31, 2.61)
 
 
 def build():

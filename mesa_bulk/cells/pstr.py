@@ -10,10 +10,10 @@ SITES = 10
 # placement, in um from the cell's lower left
 FIRST_LEFT = 0.40          # M5's diffusion, first stage
 STAGE_GAP = 1.05           # M6's diffusion starts this far right of M5's
-NMOS_BOTTOM = 0.66
-PMOS_BOTTOM = 2.08
-N1_TRACK = (1.60, 1.80)    # Metal2, between the rows of devices
-Y_TRACK = (2.38, 2.58)     # Metal2, over the PMOS
+NMOS_BOTTOM = 0.50
+PMOS_BOTTOM = 1.94
+N1_TRACK = (1.52, 1.72)    # Metal2, between the rows of devices
+Y_TRACK = (2.24, 2.44)     # Metal2, over the PMOS
 A_CONTACT_X = 0.20         # from M5's diffusion edge
 N1_CONTACT_X = 3.60
 
@@ -97,7 +97,7 @@ def draw(canvas):
     extend7 = bar6_bottom + rules.Gat_a - (m7_channel + um(m7.w) + rules.Gat_c)
     m7_left = c6[-2] - offset - rules.Cnt_c - half
     canvas.place("mos_strip", {"type": "sg13_lv_nmos", "w": m7.w, "l": m7.l, "nf": 1, "bulk": "VSS",
-                               "gate": "top", "extend": extend7 * 1e-3, "grow": "both"}, m7_left, m7_channel)
+                               "gate": "top", "extend": extend7 * 1e-3, "grow": "gate"}, m7_left, m7_channel)
 
     # N1 contact on the second stage's poly
     n1_x = um(N1_CONTACT_X)
@@ -148,4 +148,9 @@ def draw(canvas):
 
     if c6[-1] + offset + half + rules.Cnt_c + rules.NW_c > width:
         raise CellError("PSTR: devices do not fit the cell width")
+
+    # M6's implant runs on to the right edge, where a kit neighbour's PMOS implant may
+    # reach past its own edge; stopping short would leave a pSD.b gap between the two
+    m6_right = c6[-1] + half + rules.Cnt_c
+    canvas.rect("pSD", m6_right, p_y - rules.pSD_i, width, p_top + rules.pSD_i)
     return {"A": a_pad, "Y": y_track}

@@ -77,8 +77,9 @@ def draw(canvas, sensor_bp=None):
     tie_centre = tie_x + tall // 2
     tracks = [(um(inv_mb.BP_TRACK[0]), um(inv_mb.BP_TRACK[1]))]
     tracks.append((height - tracks[0][1], height - tracks[0][0]))
-    for low, high in ((tie_bottom, row - rail_half - rules.M1_b),
-                      (row + rail_half + rules.M1_b, height - tie_bottom)):
+    inside = rules.Cnt_c - rules.M1_c1
+    for low, high in ((tie_bottom + inside, row - rail_half - rules.M1_b),
+                      (row + rail_half + rules.M1_b, height - tie_bottom - inside)):
         strip(canvas, tie_centre, low, high)
     for low, high in tracks:
         middle = (low + high) // 2
@@ -100,16 +101,18 @@ def draw(canvas, sensor_bp=None):
 
 
 def strip(canvas, x, low, high):
-    """Contacts and Metal1 along a tap column between low and high."""
+    """Contacts and Metal1 along a tap column; low and high bound the Metal1."""
     rules = canvas.rules
     half = rules.Cnt_a // 2
     pitch = rules.Cnt_a + rules.Cnt_b
-    count = max(1, (high - low - rules.Cnt_a) // pitch + 1)
-    first = low + (high - low - (count - 1) * pitch) // 2
-    first -= first % 5
+    first = low + rules.M1_c1 + half
+    last = high - rules.M1_c1 - half
+    if last < first:
+        raise CellError(f"{canvas.name}: no room for a contact between {low} and {high}")
+    count = (last - first) // pitch + 1
     for i in range(count):
         canvas.contact(x, first + i * pitch)
-    canvas.rect("Metal1", x - half, first - half - rules.M1_c1, x + half, first + (count - 1) * pitch + half + rules.M1_c1)
+    canvas.rect("Metal1", x - half, low, x + half, first + (count - 1) * pitch + half + rules.M1_c1)
 
 
 def supply_stripes(canvas):
@@ -128,21 +131,26 @@ def supply_stripes(canvas):
 
 
 def stack(canvas, x, rail_y):
-    """Via1 to Via3 on a rail at rail_y, kept inside the cell at its edges."""
+    """Via1 to Via3 on a rail at rail_y, kept inside the cell at its outer edges.
+
+    The landings are as tall as Metal2's least width and long in x, where they take
+    their endcap enclosure, so that they fit the half of an outer rail inside the cell.
+    """
     rules = canvas.rules
     height = canvas.height
     via = rules.V1_a
-    pad = max(via + 2 * rules.V1_c1, snap_up(rules.Mn_area / (via + 2 * rules.V1_c1), 10))
-    tall = via + 2 * rules.V1_c1
+    rail_half = um(0.44) // 2
+    tall = via + 2 * max(rules.V1_c, rules.Vn_c)
+    tall = max(tall, rules.Mn_a)
+    wide = max(via + 2 * rules.V1_c1, snap_up(rules.Mn_area / tall, 10))
     if rail_y == 0:
-        low = 0
+        centre = rail_half - rules.V1_c - via // 2
     elif rail_y == height:
-        low = height - tall
+        centre = height - rail_half + rules.V1_c + via // 2
     else:
-        low = rail_y - tall // 2
-    centre = low + tall // 2
+        centre = rail_y
     for metal in ("Metal2", "Metal3"):
-        canvas.rect(metal, x - pad // 2, low, x + pad // 2, low + tall)
+        canvas.rect(metal, x - wide // 2, centre - tall // 2, x + wide // 2, centre + tall - tall // 2)
     canvas.via1(x, centre)
     canvas.via2(x, centre)
     canvas.via3(x, centre)

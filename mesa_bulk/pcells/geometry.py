@@ -29,7 +29,7 @@ class Rules:
     NAMES = ("Act.a", "Act.b", "Act.c", "Gat.a", "Gat.b", "Gat.c", "Gat.d", "Cnt.a", "Cnt.b",
              "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f", "Cnt.g1", "Cnt.g2", "pSD.c", "pSD.c1", "pSD.i",
              "pSD.a", "NW.a", "NW.c", "NW.d", "NW.e", "M1.a", "M1.b", "M1.c1", "M1.d", "V1.a",
-             "V1.b", "V1.c", "V1.c1", "Mn.a", "Mn.b", "Mn.d", "Vn.a", "Vn.c1", "NW.b1", "LU.a",
+             "V1.b", "V1.c", "V1.c1", "Mn.a", "Mn.b", "Mn.d", "Vn.a", "Vn.c", "Vn.c1", "NW.b1", "LU.a",
              "NW.b", "pSD.b", "Act.e", "pSD.l")
 
     def __init__(self, technology=None):
@@ -145,7 +145,8 @@ def draw_mos(cell, rules, type_name, w, l, nf, bulk, gate="top", extend=0.0, con
         box(cell, activ, 0, 0, total, width)
 
     # source and drain contacts, Metal1 grown away from the gate side
-    away = ("down" if gate == "top" else "up") if grow == "away" else None
+    toward = {"away": "down" if gate == "top" else "up", "gate": "up" if gate == "top" else "down"}
+    away = toward.get(grow)
     metal = []
     for centre in columns:
         ys = contact_row(sd_high - sd_low, rules)
@@ -221,6 +222,15 @@ def draw_mos(cell, rules, type_name, w, l, nf, bulk, gate="top", extend=0.0, con
     }
 
 
+def check_pitch(pitch, rules):
+    if not isinstance(pitch, (int, float)) or isinstance(pitch, bool) or pitch != pitch or pitch < 0:
+        raise ParameterError(f"pitch must be a length of at least 0, not {pitch!r}")
+    if pitch and um(pitch) < rules.Cnt_a + rules.Cnt_b:
+        raise ParameterError(f"pitch = {pitch} um is under Cnt.a + Cnt.b")
+    if um(pitch) % 10:
+        raise ParameterError(f"pitch must lie on the 10 nm grid, not {pitch}")
+
+
 def check_tap(type_name, length, net, rules):
     if type_name not in TAP_TYPES:
         raise ParameterError(f"unknown tap type {type_name!r}; expected one of {', '.join(TAP_TYPES)}")
@@ -235,8 +245,12 @@ def check_tap(type_name, length, net, rules):
 
 
 def draw_tap(cell, rules, type_name, length, net, height=None, recognition=True, well=True,
-             trans=None):
-    """A contacted tap along x from 0 to length, centred on y = 0, then moved by trans."""
+             trans=None, pitch=0.0):
+    """A contacted tap along x from 0 to length, centred on y = 0, then moved by trans.
+
+    With a pitch the contacts sit at half a pitch from the start and every pitch after,
+    as the kit's row cells place them on site centres, so that abutted taps agree.
+    """
     layout = cell.layout()
     trans = trans or db.Trans()
 
@@ -247,7 +261,13 @@ def draw_tap(cell, rules, type_name, length, net, height=None, recognition=True,
     tall = max(um(height) if height else 0, rules.Cnt_a + 2 * rules.Cnt_c)
     half = tall // 2
     put("Activ", db.Box(0, -half, run, half))
-    xs = contact_row(run, rules)
+    if pitch:
+        step = um(pitch)
+        xs = list(range(step // 2, run - rules.Cnt_a // 2 - rules.Cnt_c + 1, step))
+        if not xs:
+            raise ParameterError(f"a {length} um tap holds no contact at a {pitch} um pitch")
+    else:
+        xs = contact_row(run, rules)
     for x in xs:
         put("Cont", db.Box(x - rules.Cnt_a // 2, -rules.Cnt_a // 2, x + rules.Cnt_a // 2, rules.Cnt_a // 2))
     m1_left = xs[0] - rules.Cnt_a // 2 - rules.M1_c1

@@ -30,12 +30,13 @@ def validate(name, values, rules=None):
         geometry.check_mos(*_mos_params(merged), rules)
         if merged["gate"] not in ("top", "bottom"):
             raise ParameterError(f"gate must be top or bottom, not {merged['gate']!r}")
-        if merged["grow"] not in ("away", "both"):
-            raise ParameterError(f"grow must be away or both, not {merged['grow']!r}")
+        if merged["grow"] not in ("away", "both", "gate"):
+            raise ParameterError(f"grow must be away, both or gate, not {merged['grow']!r}")
         if not isinstance(merged["extend"], (int, float)) or merged["extend"] < 0:
             raise ParameterError(f"extend must be a length of at least 0, not {merged['extend']!r}")
     elif name == "tap_strip":
         geometry.check_tap(merged["type"], merged["length"], merged["net"], rules)
+        geometry.check_pitch(merged["pitch"], rules)
     elif name == "nwell_island":
         geometry.check_island(merged["width"], merged["height"], merged["net"], rules)
     elif name == "guard_ring":
@@ -74,7 +75,7 @@ class MosStrip(_Base):
 
 class TapStrip(_Base):
     DEFAULTS = {"type": "ptap1", "length": 1.0, "net": "VSS", "height": 0.0, "recognition": True,
-                "well": True}
+                "well": True, "pitch": 0.0}
 
     def display_text_impl(self):
         return f"tap_strip({self.type} length={self.length} net={self.net})"
@@ -83,7 +84,7 @@ class TapStrip(_Base):
         values = validate("tap_strip", self.values())
         geometry.draw_tap(self.cell, Rules(), values["type"], values["length"], values["net"],
                           height=values["height"] or None, recognition=values["recognition"],
-                          well=values["well"])
+                          well=values["well"], pitch=values["pitch"])
 
 
 class NwellIsland(_Base):
