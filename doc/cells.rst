@@ -7,50 +7,35 @@ generators never write a schematic. ``python -m mesa_bulk build`` writes the GDS
 ``build/gds/`` and the LEF to ``build/lef/``, and ``signoff`` holds the committed LEF in
 ``lef/`` equal to that fresh build.
 
-Block conventions
------------------
+Conventions
+-----------
 
-The bulk-pinned cells are blocks, not row cells, because a BP island next to a kit cell
-breaks NW.b1. A block keeps all of its metal inside its outline, so we draw the rails as
-follows:
+The bulk-pinned cells and the sensors are blocks, not row cells, because a BP island next
+to a kit cell breaks NW.b1. Within that, we draw them as the kit draws its row cells, so
+that a slice meets a kit block cleanly:
 
-* VSS on Metal1 along the bottom edge and VDD along the top edge, each 0.22 um wide and
-  inside the cell. Two rows of blocks, the upper one mirrored, make a whole 0.44 um VDD rail
-  in the middle, and a kit row that shares an outer edge completes the VSS rail there.
-* The substrate tie is a ptap1 strip under the VSS rail, 0.03 um (pSD.c1) above the edge,
-  with its pSD drawn to the cell's side edges so that the implants of abutted cells merge.
-* An NWell tie under the VDD rail (PSTR) keeps NW.e (0.24 um) to the top and side edges.
-* Wells run to the side edges, so that abutted cells share them.
+* VSS on Metal1 along the bottom edge and VDD along the top edge, 0.44 um wide and centred
+  on the edge, as pins. Half of each rail lies outside the outline, as in the kit.
+* Substrate ties (ptap1) sit under the VSS rail and NWell ties (ntap1) under the VDD rail,
+  centred on the edge, with their contacts on site centres (0.24 um plus a multiple of
+  0.48 um). A kit cell that abuts the edge lands its tap contacts on ours.
+* Wells and implants run to the side edges, so that abutted cells share them.
+* Inner wires stay inside the outline. Pins are Metal1, Metal2 or Metal3 shapes on the pin
+  purpose, labelled in the top cell.
 
-Pins are Metal1 or Metal2 shapes on the pin purpose, labelled in the top cell.
+.. figure:: images/inv_mb.png
+
+   INV_MB, drawn by ``doc/make_pictures.py`` from ``build/gds``.
 
 INV_MB
 ------
 
 INV_MB is the monitored inverter. Its PMOS sits in an NWell island that is the pin BP,
 and its NMOS sits in the substrate, tied to VSS. The island runs to the top edge, so that
-the islands of a mirrored row above join it. It carries its own ntap1 on BP, off the VDD
-rail and strapped by Via1 to a Metal2 track that crosses the whole cell. Abutted INV_MB
-cells therefore join their BP tracks, and each cell meets LU.a on its own.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Port
-     - Layer
-     - Place (um)
-   * - A
-     - Metal1
-     - gate contact pad, x 0.25 to 0.65, y 1.58 to 1.84
-   * - Y
-     - Metal1
-     - drain strap, x 0.89 to 1.05, y 0.73 to 3.07
-   * - BP
-     - Metal2
-     - track across the cell, y 2.43 to 2.73
-   * - VDD, VSS
-     - Metal1
-     - rails on the top and bottom edges
+the island of a mirrored row above joins it, and it has no tie under the VDD rail. Instead
+it carries its own ntap1 on BP beside the PMOS, strapped by Via1 to a Metal2 track that
+crosses the whole cell. Abutted INV_MB cells therefore join their BP tracks, and each cell
+meets LU.a on its own.
 
 The devices are those of sg13g2_inv_1 (0.74/0.13 NMOS, 1.12/0.13 PMOS), so that area,
 delay and power can be compared with the kit cell on the same bench. INV_MB is four sites
@@ -71,29 +56,129 @@ devices are five fingers of 0.8 um, and the 0.15 um devices get a dog-bone diffu
 that W under the gate stays exactly 0.15 um while the source and drain hold a contact.
 Each 0.15 um device shares a gate line with the first or last finger of the wide device of
 its stage. N1 runs on a Metal2 track between the device rows and Y on a Metal2 track over
-the PMOS row. The cell is ten sites wide (18.14 um2).
+the PMOS row. M6's implant runs on to the right edge (see the slice template). The cell is
+ten sites wide (18.14 um2).
+
+BBICS_P and PSBBICS_P
+---------------------
+
+BBICS_P is the paper's basic sensor in its current-mirror form. M1 is a diode-connected
+PMOS from VDD to BP, M2 copies its current into OUT, and M3 is an NMOS load on OUT whose
+gate is VG. M1 and M2 are one two-finger strip with a shared VDD source, and M1's gate is
+contacted under its drain column, where Via1 takes BP up to its Metal2 track. M3 sits under
+M2's drain, and its gate goes up beside the mirror to a contact stacked to the VG Metal3
+track. The cell is five sites wide (9.07 um2).
+
+In quiet operation BP sits within a few millivolts of VDD and OUT is low. OUT rises when the
+current drawn out of BP exceeds what M3 sinks at VG. Because M1 and M2 are equal and see the
+same source-drain voltage when OUT is at VDD/2, the trip current is M3's saturation current
+at VGS = VG and VDS = VDD/2. ``python -m mesa_bulk.hand`` estimates it from the NMOS process
+control targets (SG13G2 Process Specification, section 2.1) with the alpha-power law, and
+``make check`` compares it with the bench, which must agree within a ratio of 1.5.
+
+.. list-table:: BBICS_P trip current, VG 0.8 V, VDD 1.2 V, 27 C (``make check``, signoff run on the extracted netlist)
+   :header-rows: 1
+
+   * - Corner
+     - Hand value (uA)
+     - Bench (uA)
+   * - tt
+     - 20.3
+     - 22.3
+   * - ss
+     - not estimated
+     - 13.4
+
+PSBBICS_P places BBICS_P and PSTR side by side, and SENSE joins BBICS_P's OUT to PSTR's
+input on Metal1. SENSE is a labelled port, because under a layout fault signoff probes only
+nets labelled in the top cell. The cell is fifteen sites wide (27.22 um2).
+
+.. figure:: images/psbbics_p.png
+
+   PSBBICS_P, drawn by ``doc/make_pictures.py`` from ``build/gds``.
+
+Ports
+-----
 
 .. list-table::
    :header-rows: 1
 
-   * - Port
+   * - Cell
+     - Port
      - Layer
      - Place (um)
-   * - A
+   * - INV_MB
+     - A
      - Metal1
-     - gate contact pad between the rows, x 0.33 to 0.68, y 1.57 to 1.83
-   * - Y
+     - x 0.25 to 0.65, y 1.44 to 1.70
+   * - INV_MB
+     - Y
+     - Metal1
+     - x 0.89 to 1.05, y 0.57 to 2.95
+   * - INV_MB
+     - BP
      - Metal2
-     - track over the PMOS row, x 1.965 to 4.295, y 2.38 to 2.58
-   * - VDD, VSS
+     - across the cell, y 2.31 to 2.61
+   * - PSTR
+     - A
      - Metal1
-     - rails on the top and bottom edges
+     - x 0.33 to 0.68, y 1.49 to 1.75
+   * - PSTR
+     - Y
+     - Metal2
+     - x 1.965 to 4.295, y 2.24 to 2.44
+   * - BBICS_P
+     - BP
+     - Metal2
+     - across the cell, y 1.09 to 1.39
+   * - BBICS_P
+     - VG
+     - Metal3
+     - across the cell, y 2.055 to 2.345
+   * - BBICS_P
+     - OUT
+     - Metal1
+     - x 1.43 to 1.62, y 0.80 to 1.46
+   * - PSBBICS_P
+     - SENSE
+     - Metal1
+     - x 1.62 to 2.73, y 1.49 to 1.75
+   * - PSBBICS_P
+     - OUT
+     - Metal2
+     - x 4.365 to 6.695, y 2.24 to 2.44
+
+Every cell has VDD and VSS on its Metal1 rails. PSBBICS_P has BP and VG where BBICS_P has
+them.
 
 Sign-off
 --------
 
-``make check`` runs ``signoff run signoff/mesa_bulk.toml`` whole. For INV_MB and PSTR it
-passes drc, lvs, pex, lef, original and logic at tt and ss, with INV_MB's BP biased to VDD
-for the logic check. The areas above are the ``area_um2`` figures of that run. Liberty,
-and with it the arcs check, comes with the characteriser, which is still on
-``signoff/pending``.
+``make check`` runs ``signoff run signoff/mesa_bulk.toml`` whole. INV_MB and PSTR pass drc,
+lvs, pex, lef, original and logic at tt and ss, with INV_MB's BP biased to VDD for the logic
+check. BBICS_P, PSBBICS_P and SLICE_END have no logic function, so a stated bench with its
+own binding rows stands in for the logic check:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Row
+     - Limit
+   * - bbics_p
+     - OUT with no current drawn from BP
+     - at most 0.12 V
+   * - bbics_p
+     - OUT with 40 uA drawn from BP (about twice the hand trip current)
+     - at least 0.6 V
+   * - psbbics_p
+     - OUT width at VDD/2 less SENSE width at PSTR's own switching voltage, for a 100 uA,
+       300 ps pulse out of BP
+     - at least 1 ps
+   * - slice_end
+     - current into BP held at VDD/2
+     - at most 1 nA
+
+Liberty, and with it the arcs check, comes with the characteriser, which is still on
+``signoff/pending``. The areas above are LEF sizes. signoff's ``area_um2`` figure is the
+layout's bounding box, which includes the half rails and the NWell beyond the outline.

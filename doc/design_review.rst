@@ -57,7 +57,10 @@ First review
        sensor output sits two levels down, so the fault shows as a crash
      - planted fault missed
      - SENSE is a labelled port of PSBBICS_P, of every slice and of SLICE_SET_P
-     - not built yet: the planted faults, each reported as caught
+     - ``signoff run`` lvs items PSBBICS_P, SLICE2, SLICE4, SLICE10 and SLICE_SET_P, which
+       all carry SENSE as a top-level port, and the planted fault "VG and the bulk port
+       swapped", reported as caught by lvs:PSBBICS_P. The strike-bench faults are not
+       built yet
    * - 6
      - Magic's extraction gives the NWell no junction to the substrate, about a third of
        BP's capacitance, so thresholds read low
@@ -79,7 +82,9 @@ First review
        1.74 um of PWell, under NW.b1
      - routed DRC depends on placement
      - The side margin is NW.b1 + 0.30 um, rounded up to whole sites
-     - not built yet: the kit-neighbour DRC test cell around SLICE10_PSBBICS_P
+     - ``signoff run`` drc item NEIGHBOURS_SLICE10 (four kit cells against both sides in
+       both flips and in rows above and below). Its first build found a pSD.b gap at
+       PSTR's right edge, fixed as described in the slice template
    * - 9
      - KLayout catches an exception in a PCell's produce step and returns a cell that
        holds only the error text, so run.py wrote a file and exited 0 for bad input
@@ -101,7 +106,9 @@ First review
      - routed block unpowered
      - The block has its own PDN script with a macro grid to supply pins above Metal3, and
        the flow checks every supply net before routing
-     - not built yet: signoff's routed lvs and the flow's supply check
+     - the slices' Metal4 supply pins (``signoff run`` lef items of every slice). The
+       block's PDN script, signoff's routed lvs and the flow's supply check are not built
+       yet
    * - 12
      - The CI budget was set for 8 cores. On 2 cores, with one thread per ngspice run, it
        reaches about 150 minutes
@@ -113,9 +120,9 @@ First review
 Second review
 -------------
 
-Nothing was simulated for these cases, and none of the parts that they concern is built
-yet. Each case holds for the plan as written, so each has a row on ``signoff/pending``
-whose reason states the rule that the part must meet.
+These cases were found by reading the plan and the specification. Each holds for the plan
+as written. Where the part is built, the case has a bench. Where it is not, the case has a
+row on ``signoff/pending`` whose reason states the rule that the part must meet.
 
 .. list-table::
    :header-rows: 1
@@ -135,7 +142,10 @@ whose reason states the rule that the part must meet.
      - A bench with no strike switches every monitored input together, in both directions
        with fast edges, at tt and ss. OUT must stay below VDD/2 and, once the latch exists,
        Q must stay low
-     - not built yet: pending row ``strike:quiet_switching``
+     - the quiet-switching bench of every slice and of SLICE_SET_P at tt and ss (rows
+       sliceN_quiet_out). With the paper's sizing OUT peaks at 1.7 mV and SENSE at 18 mV
+       on SLICE10 at tt, so the case does not fail as built. Q of the latch is on
+       ``signoff/pending`` (``strike:quiet_latch``) until the latch exists
    * - R2
      - The flow buffers top-level inputs, and a kit buffer drives the 0.8 V VG bias to
        1.2 V. M3 then sinks about twice its current and the threshold rises, while DRC and

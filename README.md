@@ -10,8 +10,13 @@ The sensor follows the PS-BBICS journal paper (M. Andjelkovic et al., "PS-BBICS:
 |---|---|---|---|---|
 | INV_MB | Y = !A, monitored gate whose NWell island is BP | A Y BP VDD VSS | 1.92 x 3.78 um (4 sites) | drawn, signed off except Liberty |
 | PSTR | two-inverter pulse stretcher M4 to M7, Y = A | A Y VDD VSS | 4.80 x 3.78 um (10 sites) | drawn, signed off except Liberty |
+| BBICS_P | basic sensor M1 to M3, M3's gate on VG | BP VG OUT VDD VSS | 2.40 x 3.78 um (5 sites) | drawn, stated bench |
+| PSBBICS_P | BBICS_P driving PSTR | BP VG SENSE OUT VDD VSS | 7.20 x 3.78 um (15 sites) | drawn, stated bench |
+| SLICE_END | end of a slice's BP island, ties, well separation, supply stripes | BP VDD VSS | 3.36 x 7.56 um | drawn, stated bench |
+| SLICEn_PSBBICS_P | n monitored INV_MB and one PSBBICS_P (n = 2, 4, 10 shipped) | A0..An-1 Y0..Yn-1 BP VG SENSE OUT VDD VSS | see doc/slice_template.rst | drawn, quiet-switching bench |
+| SLICE_SET_P | SLICE2, SLICE4 and SLICE10 abutted | S2_..., S4_..., S10_... VDD VSS | 57.12 x 7.56 um | drawn, quiet-switching bench |
 
-Everything else in the plan (the sensors, the slices, the latch, the routed block and the N sensors) is listed in `signoff/pending` until it is built. The design notes are in `doc/`.
+Everything else in the plan (the strike study, the latch, the routed block and the N sensors) is listed in `signoff/pending` until it is built. The design notes are in `doc/`.
 
 ## Tools
 
@@ -43,19 +48,29 @@ klayout -zz -r mesa_bulk/run.py -rd cell=mos_strip -rd type=sg13_lv_pmos -rd w=1
 
 The GDS goes to `build/pcells/mos_strip.gds` (or to `-rd out=FILE`). Bad parameters are refused before any cell is made, and the command then exits non-zero without writing a file.
 
+A slice is written with
+
+```
+python -m mesa_bulk slice --monitored 10 --sensor psbbics_p --out build/slice10.gds
+```
+
+which puts the island's area and perimeter, the schematic, the Verilog model and the LEF beside the layout.
+
 | PCell | Parameters |
 |---|---|
 | mos_strip | type (sg13_lv_nmos, sg13_lv_pmos), w, l, nf, bulk, gate (top, bottom), extend, contact, grow |
-| tap_strip | type (ntap1, ptap1), length, net, height, recognition, well |
+| tap_strip | type (ntap1, ptap1), length, net, height, recognition, well, pitch |
 | nwell_island | width, height, net |
+| guard_ring | type (ntap1, ptap1), left, bottom, right, top (the inner box), net, recognition |
 
 ## Repository
 
 | Path | Contains |
 |---|---|
-| mesa_bulk/ | the package: tech.py, pcells/, cells/ (one layout generator per cell), lef.py, schematic.py, relations.py, run.py |
+| mesa_bulk/ | the package: tech.py, pcells/, cells/ (one layout generator per cell), slice.py, neighbours.py, lef.py, schematic.py, relations.py, hand.py, run.py |
+| benches/ | SPICE testbenches of the cells with no logic function |
 | schematics/ | hand-written SPICE subcircuits, the source of every device size |
-| lef/, verilog/ | committed views; `signoff` holds the LEF equal to a fresh build |
+| lef/, verilog/ | committed views; `signoff` holds the LEF and the slices' generated views equal to a fresh build |
 | signoff/ | configuration, the locked limits and the pending list |
 | tests/ | pytest, with tests/cases (inputs we write) and tests/fixtures (files from elsewhere) |
 | doc/ | design notes and the design review table |
