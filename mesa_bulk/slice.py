@@ -157,6 +157,8 @@ def write(monitored, sensor, out, schematic_dir=None, verilog_dir=None, lef_dir=
         raise SliceError(f"cannot write {out}: {error}") from None
     if not out.parent.is_dir() or not _writable(out.parent):
         raise SliceError(f"cannot write {out}: its folder is not writable")
+    if out.exists() and not out.is_file():
+        raise SliceError(f"cannot write {out}: it is a folder")
     canvas, found = build(monitored, sensor)
     name = canvas.name
     layout_path = out
