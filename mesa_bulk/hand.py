@@ -90,3 +90,126 @@ def main(argv=None):
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+# PMOS process control targets, SG13G2 Process Specification, section 2.2
+P_IDSAT_UA_PER_UM = 215.0  # IDSP013: 10 x 0.13 um at VGS = VDS = -1.2 V
+P_VTH = 0.47               # VTP10x013, magnitude
+P_DIBL = 0.050             # DIBLP013
+P_JUNCTION_FF_PER_UM2 = 0.85   # CJUNCTIONP
+GATE_OXIDE_NM = 2.65       # TGOXPW, section 4
+EPSILON_OXIDE = 3.9 * 8.854e-12
+
+
+def pmos_vsg_at(current_ua, width_um, vdd):
+    """VSG at which a diode-connected short PMOS carries current_ua, by bisection on the alpha-power law."""
+    reference = P_VTH - P_DIBL * (vdd - VDS_LOW)
+
+    def amount(vsg):
+        vth = P_VTH - P_DIBL * (vsg - VDS_LOW)
+        if vsg <= vth:
+            return 0.0
+        return P_IDSAT_UA_PER_UM * width_um * ((vsg - vth) / (vdd - reference)) ** ALPHA
+
+    low, high = 0.0, vdd
+    if amount(high) < current_ua:
+        raise HandError(f"{current_ua} uA is more than the PMOS carries at VSG = {vdd} V")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if amount(middle) < current_ua:
+            low = middle
+        else:
+            high = middle
+    return high
+
+
+def gate_cap_ff(width_um, length_um):
+    cox = EPSILON_OXIDE / (GATE_OXIDE_NM * 1e-9)          # F/m2
+    return cox * width_um * length_um * 1e-12 * 1e15
+
+
+def junction_cap_ff(area_um2):
+    return P_JUNCTION_FF_PER_UM2 * area_um2
+
+
+def well_cap_ff(area_um2, perimeter_um, reverse_v, model):
+    """ddnwpsub capacitance at a reverse bias, from its area, sidewall and corner parts.
+
+    model holds the kit's parameters: area cj, mj, vj; sidewall cjsw, mjsw, php; corner
+    cjsw, mjsw, php and its fixed corner length.
+    """
+    area = model["cj"] * area_um2 / (1 + reverse_v / model["vj"]) ** model["mj"]
+    side = model["cjsw"] * perimeter_um / (1 + reverse_v / model["php"]) ** model["mjsw"]
+    corner = model["corner_cjsw"] * model["corner_length"] / (1 + reverse_v / model["corner_php"]) ** model["corner_mjsw"]
+    return (area + side + corner) * 1e15
+
+
+def threshold_let(bp_cap_ff, trip_ua, m1_width_um, vdd, charge_per_let_fc):
+    """First-order threshold: the charge that moves BP far enough for M1 to carry the trip current."""
+    swing = pmos_vsg_at(trip_ua, m1_width_um, vdd)
+    return bp_cap_ff * swing / charge_per_let_fc, swing
+
+
+def _value(text, names):
+    """Evaluates a model parameter: a number or an expression in xds with sqrt and powers."""
+    import ast
+    import math as maths
+
+    tree = ast.parse(text.strip().strip("'\""), mode="eval")
+    allowed = (ast.Expression, ast.BinOp, ast.UnaryOp, ast.Constant, ast.Name, ast.Load, ast.Call,
+               ast.Add, ast.Sub, ast.Mult, ast.Div, ast.Pow, ast.USub, ast.UAdd)
+    for node in ast.walk(tree):
+        if not isinstance(node, allowed):
+            raise HandError(f"model expression not understood: {text}")
+        if isinstance(node, ast.Name) and node.id not in names and node.id != "sqrt":
+            raise HandError(f"model expression names {node.id}: {text}")
+    return float(eval(compile(tree, "<model>", "eval"), {"__builtins__": {}}, dict(names, sqrt=maths.sqrt)))
+
+
+def read_models(path, wanted, names=None):
+    """Parameters of the named .model cards of a kit library file."""
+    names = names or {"xds": 0.0}
+    path = Path(path)
+    if not path.is_file():
+        raise HandError(f"model library not found: {path}")
+    models, current = {}, None
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:1] == [".model"] and len(words) > 1:
+            current = words[1] if words[1] in wanted else None
+            if current:
+                models[current] = {}
+        elif current and line.startswith("+") and "=" in line:
+            key, _, value = line[1:].partition("=")
+            key = key.strip().lower()
+            if key in ("cj", "mj", "vj", "cjsw", "mjsw", "php"):
+                models[current][key] = _value(value, names)
+        elif current and not line.startswith("+"):
+            current = None
+    missing = [name for name in wanted if name not in models]
+    if missing:
+        raise HandError(f"{path} has no model {', '.join(missing)}")
+    return models
+
+
+def kit_well_model():
+    """ddnwpsub's capacitance parameters, read from the kit's diode library at xd = 0."""
+    import os
+
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise HandError("PDK_ROOT is not set")
+    path = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models" / "diodes.lib"
+    models = read_models(path, ("doutcaparea_mod", "doutcapcorner_mod"))
+    area, corner = models["doutcaparea_mod"], models["doutcapcorner_mod"]
+    try:
+        return {"cj": area["cj"], "mj": area["mj"], "vj": area["vj"], "cjsw": area["cjsw"],
+                "mjsw": area["mjsw"], "php": area["php"], "corner_cjsw": corner["cjsw"],
+                "corner_mjsw": corner["mjsw"], "corner_php": corner["php"],
+                "corner_length": CORNER_LENGTH_UM}
+    except KeyError as error:
+        raise HandError(f"{path}: ddnwpsub's capacitance model lacks {error}") from None
+
+
+# ddnwpsub gives its corner capacitance a fixed junction length of 14.4 um (pj=mf*14.4)
+CORNER_LENGTH_UM = 14.4

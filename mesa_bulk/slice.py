@@ -41,7 +41,7 @@ def ports(monitored):
 
 def sites(monitored, sensor):
     end = slice_end.sites(Rules())
-    return 2 * end + (monitored // 2) * inv_mb.SITES + SENSORS[sensor][1].SITES
+    return 2 * end + (monitored // 2) * inv_mb.SITES + SENSORS[sensor][1].sites()
 
 
 def draw(canvas, monitored, sensor, prefix=""):
@@ -69,7 +69,7 @@ def draw(canvas, monitored, sensor, prefix=""):
         x += inv_mb.SITES * site
 
     # sensor side: its BP track meets the strap of the flipped SLICE_END
-    sensor_view = canvas.view(sensor_module.SITES, x=x + end_sites * site)
+    sensor_view = canvas.view(sensor_module.sites(), x=x + end_sites * site)
     sensor_pins = sensor_module.draw(sensor_view)
     sensor_bp = sensor_view.outward(sensor_pins["BP"])
     right_view = canvas.view(end_sites, rows=2, x=x, flip=True)
@@ -78,7 +78,7 @@ def draw(canvas, monitored, sensor, prefix=""):
     canvas.rect("Metal2", strap.left, sensor_bp.bottom, sensor_bp.left + um(0.10), sensor_bp.top)
 
     # the row above the sensor holds only rails and the VSS tie
-    filler = canvas.view(sensor_module.SITES, x=x + end_sites * site, y=row, mirror=True)
+    filler = canvas.view(sensor_module.sites(), x=x + end_sites * site, y=row, mirror=True)
     filler.rails()
     filler.edge_tap("ptap1", "VSS", "bottom")
 

@@ -7,11 +7,12 @@ from ..tech import SITE_WIDTH
 from . import bbics_p, pstr
 from .common import Canvas
 
-SITES = bbics_p.SITES + pstr.SITES
+def sites():
+    return bbics_p.SITES + pstr.sites()
 
 
 def build():
-    canvas = Canvas("PSBBICS_P", SITES)
+    canvas = Canvas("PSBBICS_P", sites())
     draw(canvas)
     return canvas
 
@@ -20,7 +21,7 @@ def draw(canvas):
     """Draw the cell into a canvas or a view of one."""
     sensor = bbics_p.draw(canvas.view(bbics_p.SITES))
     offset = bbics_p.SITES * um(SITE_WIDTH)
-    stretcher = pstr.draw(canvas.view(pstr.SITES, x=offset))
+    stretcher = pstr.draw(canvas.view(pstr.sites(), x=offset))
     stretched = stretcher["Y"].moved(offset, 0)
 
     # SENSE: the sensor's output column across to the stretcher's input pad

@@ -1,21 +1,18 @@
 """PSTR layout: the two-inverter pulse stretcher M4 to M7."""
 
-import klayout.db as db
+import math
 
 from ..pcells.geometry import snap_up, um
+from ..tech import SITE_WIDTH
 from .common import Canvas, CellError, devices_of
 
-SITES = 10
-
 # placement, in um from the cell's lower left
-FIRST_LEFT = 0.40          # M5's diffusion, first stage
-STAGE_GAP = 1.05           # M6's diffusion starts this far right of M5's
+FIRST_LEFT = 0.40          # diffusion of the first stage's wide device
 NMOS_BOTTOM = 0.50
 PMOS_BOTTOM = 1.94
-N1_TRACK = (1.52, 1.72)    # Metal2, between the rows of devices
-Y_TRACK = (2.24, 2.44)     # Metal2, over the PMOS
-A_CONTACT_X = 0.20         # from M5's diffusion edge
-N1_CONTACT_X = 3.60
+GAP_TRACK = (1.52, 1.72)   # Metal2, between the rows of devices
+ROW_TRACK = (2.24, 2.44)   # Metal2, over the PMOS row
+STAGE_SPACE = 0.21         # from the first stage's row track to the N1 jog
 
 
 def columns(left, w, l, nf, rules):
@@ -27,8 +24,71 @@ def columns(left, w, l, nf, rules):
     return gap, [left + rules.Cnt_c + rules.Cnt_a // 2 + i * pitch for i in range(nf + 1)]
 
 
+def extents(wide, narrow, rules):
+    """Diffusion extents of a stage relative to its left edge: (NMOS row, PMOS row), each (left, right)."""
+    half = rules.Cnt_a // 2
+    gap_wide, c = columns(0, wide.w / wide.ng, wide.l, wide.ng, rules)
+    gap_narrow, _ = columns(0, narrow.w, narrow.l, 1, rules)
+    offset = gap_narrow - gap_wide
+    wide_row = (0, c[-1] + half + rules.Cnt_c)
+    if wide.model.endswith("nmos"):
+        narrow_row = (c[0] - offset - half - rules.Cnt_c, c[1] + offset + half + rules.Cnt_c)
+        return wide_row, narrow_row
+    narrow_row = (c[-2] - offset - half - rules.Cnt_c, c[-1] + offset + half + rules.Cnt_c)
+    return narrow_row, wide_row
+
+
+def plan(devices, rules):
+    """Left edge of each stage and the right edge of the last.
+
+    The second stage moves left until a row of its diffusion would come within Act.b of the
+    first stage's in the same row, so a wide NMOS and a wide PMOS can overlap in x.
+    """
+    lefts, right = [], 0
+    previous = None
+    for wide, narrow in stages(devices):
+        rows = extents(wide, narrow, rules)
+        if previous is None:
+            left = um(FIRST_LEFT)
+        else:
+            left = max(prev_left + prev[row][1] + rules.Act_b - rows[row][0] for row in (0, 1)
+                       for prev_left, prev in [previous])
+            left = snap_up(left, 10)
+        lefts.append(left)
+        right = max(right, left + max(rows[0][1], rows[1][1]))
+        previous = (left, rows)
+    return lefts, right
+
+
+def sites_for(devices, rules):
+    lefts, right = plan(devices, rules)
+    return math.ceil((right + rules.NW_c) / um(SITE_WIDTH))
+
+
+def stages(devices):
+    """(wide, narrow) device of each stage, first stage first."""
+    found = []
+    for pmos, nmos in (("M4", "M5"), ("M6", "M7")):
+        p, n = devices[pmos], devices[nmos]
+        if (p.ng == 1) == (n.ng == 1):
+            raise CellError(f"PSTR: the layout wants one of {pmos} and {nmos} as one finger and the other "
+                            f"as an odd count of fingers")
+        wide, narrow = (n, p) if n.ng > 1 else (p, n)
+        if wide.ng % 2 == 0:
+            raise CellError(f"PSTR: {wide.name} wants an odd count of fingers")
+        found.append((wide, narrow))
+    return found
+
+
+def sites():
+    """Width of PSTR in sites, from its schematic's devices."""
+    from ..pcells.geometry import Rules
+
+    return sites_for(devices_of("PSTR"), Rules())
+
+
 def build():
-    canvas = Canvas("PSTR", SITES)
+    canvas = Canvas("PSTR", sites())
     draw(canvas)
     return canvas
 
@@ -36,121 +96,190 @@ def build():
 def draw(canvas):
     """Draw the cell into a canvas or a view of one."""
     devices = devices_of("PSTR")
-    m4, m5, m6, m7 = (devices[name] for name in ("M4", "M5", "M6", "M7"))
-    for device, kind in ((m4, "pmos"), (m5, "nmos"), (m6, "pmos"), (m7, "nmos")):
-        if not device.model.endswith(kind):
-            raise CellError(f"PSTR: {device.name} must be a {kind}")
-    if m5.ng % 2 == 0 or m6.ng % 2 == 0 or m4.ng != 1 or m7.ng != 1:
-        raise CellError("PSTR: the layout wants M4 and M7 as one finger and M5 and M6 as an odd count")
-
+    for name, kind in (("M4", "pmos"), ("M5", "nmos"), ("M6", "pmos"), ("M7", "nmos")):
+        if not devices[name].model.endswith(kind):
+            raise CellError(f"PSTR: {name} must be a {kind}")
     rules = canvas.rules
     width, height = canvas.width, canvas.height
-    half = rules.Cnt_a // 2
     canvas.rails()
     canvas.edge_tap("ptap1", "VSS", "bottom")
     canvas.edge_tap("ntap1", "VDD", "top")
 
-    n_y, p_y = um(NMOS_BOTTOM), um(PMOS_BOTTOM)
-    n_top, p_top = n_y + um(m5.w / m5.ng), p_y + um(m6.w / m6.ng)
-    a1 = um(FIRST_LEFT)
-    b1 = a1 + um(STAGE_GAP)
-    gap5, c5 = columns(a1, m5.w / m5.ng, m5.l, m5.ng, rules)
-    gap6, c6 = columns(b1, m6.w / m6.ng, m6.l, m6.ng, rules)
-    gap4, _ = columns(0, m4.w, m4.l, 1, rules)
-    offset = gap4 - gap5
-
     # well for every PMOS, tied to VDD by the top tap
+    bone = rules.Cnt_a + 2 * rules.Cnt_c
+    n_top = um(NMOS_BOTTOM) + max(max(um(devices[name].w / devices[name].ng), bone) for name in ("M5", "M7"))
     well_bottom = n_top + rules.NW_d
-    if p_y - rules.NW_c < well_bottom:
+    if um(PMOS_BOTTOM) - rules.NW_c < well_bottom:
         raise CellError("PSTR: PMOS row too close to the NMOS row")
     canvas.rect("NWell", 0, well_bottom, width, height)
 
-    # first stage: M5 below, M4 on M5's first gate line
-    canvas.place("mos_strip", {"type": "sg13_lv_nmos", "w": m5.w / m5.ng, "l": m5.l, "nf": m5.ng,
-                               "bulk": "VSS", "gate": "top"}, a1, n_y)
-    bar5_top = n_top + max(rules.Gat_c, rules.Gat_d + rules.Gat_a)
-    bone = rules.Cnt_a + 2 * rules.Cnt_c
-    m4_channel = p_y + (bone - um(m4.w)) // 2
-    a_contact_y = (um(N1_TRACK[0]) + um(N1_TRACK[1])) // 2
-    a_poly_top = a_contact_y + half + rules.Cnt_d
-    extend4 = m4_channel - rules.Gat_c - a_poly_top
-    m4_left = c5[0] - offset - rules.Cnt_c - half
-    canvas.place("mos_strip", {"type": "sg13_lv_pmos", "w": m4.w, "l": m4.l, "nf": 1, "bulk": "VDD",
-                               "gate": "bottom", "extend": extend4 * 1e-3}, m4_left, m4_channel)
+    # the stages, each with its input on a poly contact between the rows
+    lefts, _ = plan(devices, rules)
+    found = []
+    for index, ((wide, narrow), left) in enumerate(zip(stages(devices), lefts)):
+        draw_stage = wide_nmos if wide.model.endswith("nmos") else wide_pmos
+        found.append(draw_stage(canvas, left, wide, narrow, with_via=index > 0))
+    if found[-1]["right"] + rules.NW_c > width:
+        raise CellError("PSTR: devices do not fit the cell width")
+    first, second = found
+    canvas.pin("Metal1", "A", first["input"])
 
-    # input contact on the first stage's poly, between the rows
-    a_x = a1 + um(A_CONTACT_X)
-    canvas.rect("GatPoly", a_x - half - rules.Cnt_d, bar5_top - rules.Gat_a,
-                c5[0] + half + gap5 + um(m5.l), a_poly_top)
-    canvas.contact(a_x, a_contact_y)
-    pad_height = rules.Cnt_a + 2 * rules.M1_c1
-    pad_width = snap_up(rules.M1_area / pad_height)
-    a_pad = canvas.rect("Metal1", a_x + half - pad_width, a_contact_y - pad_height // 2,
-                        a_x + half, a_contact_y + pad_height // 2)
-    canvas.pin("Metal1", "A", a_pad)
+    # N1: the first stage's output track to the second stage's input via
+    half_track = (um(GAP_TRACK[1]) - um(GAP_TRACK[0])) // 2
+    via_x, via_y = second["via"]
+    low, high = first["track"]
+    start = first["track_left"]
+    if (low + high) // 2 == via_y:
+        canvas.rect("Metal2", start, low, via_x + rules.V1_a // 2 + rules.V1_c1, high)
+    else:
+        # a first stage with its wide device on top hands N1 over on its own row track
+        joint = first["track_right"] + um(STAGE_SPACE)
+        canvas.rect("Metal2", start, low, joint + half_track, high)
+        canvas.rect("Metal2", joint - half_track, via_y - half_track, joint + half_track, high)
+        canvas.rect("Metal2", joint - half_track, via_y - half_track,
+                    via_x + rules.V1_a // 2 + rules.V1_c1, via_y + half_track)
 
-    # second stage: M6 above, M7 on M6's last gate line
-    canvas.place("mos_strip", {"type": "sg13_lv_pmos", "w": m6.w / m6.ng, "l": m6.l, "nf": m6.ng,
-                               "bulk": "VDD", "gate": "bottom"}, b1, p_y)
-    bar6_bottom = p_y - max(rules.Gat_c, rules.Gat_d + rules.Gat_a)
-    m7_channel = n_y + (bone - um(m7.w)) // 2
-    extend7 = bar6_bottom + rules.Gat_a - (m7_channel + um(m7.w) + rules.Gat_c)
-    m7_left = c6[-2] - offset - rules.Cnt_c - half
-    canvas.place("mos_strip", {"type": "sg13_lv_nmos", "w": m7.w, "l": m7.l, "nf": 1, "bulk": "VSS",
-                               "gate": "top", "extend": extend7 * 1e-3, "grow": "gate"}, m7_left, m7_channel)
-
-    # N1 contact on the second stage's poly
-    n1_x = um(N1_CONTACT_X)
-    m7_gate_right = c6[-2] + half + gap6 + um(m7.l)
-    canvas.rect("GatPoly", n1_x - half - rules.Cnt_d, a_contact_y - half - rules.Cnt_d,
-                max(n1_x + half + rules.Cnt_d, m7_gate_right), bar6_bottom + rules.Gat_a)
-    canvas.contact(n1_x, a_contact_y)
-    landing_wide = max(rules.V1_a + 2 * rules.V1_c1, snap_up(rules.M1_area / (rules.V1_a + 2 * rules.V1_c1), 10))
-    landing_tall = rules.V1_a + 2 * rules.V1_c1
-    canvas.rect("Metal1", n1_x - landing_wide // 2, a_contact_y - landing_tall // 2,
-                n1_x + landing_wide // 2, a_contact_y + landing_tall // 2)
-    canvas.via1(n1_x, a_contact_y)
-
-    # sources to the rails
-    column = half
-    n_mid, p_mid = (n_y + n_top) // 2, (p_y + p_top) // 2
-    for x in c5[0::2]:
-        canvas.rect("Metal1", x - column, 0, x + column, n_mid)
-    for x in c6[0::2]:
-        canvas.rect("Metal1", x - column, p_mid, x + column, height)
-    m4_source = c5[0] - offset
-    canvas.rect("Metal1", m4_source - column, m4_channel + um(m4.w) // 2, m4_source + column, height)
-    m7_source = c6[-2] - offset
-    canvas.rect("Metal1", m7_source - column, 0, m7_source + column, m7_channel + um(m7.w) // 2)
-
-    # N1: M5 drains and M4's drain on the Metal2 track
-    via_low, via_high = a_contact_y - landing_tall // 2, a_contact_y + landing_tall // 2
-    for x in c5[1::2]:
-        canvas.rect("Metal1", x - column, n_mid, x + column, via_high)
-        canvas.rect("Metal1", x - rules.V1_a // 2 - rules.V1_c, via_low, x + rules.V1_a // 2 + rules.V1_c, via_high)
-        canvas.via1(x, a_contact_y)
-    m4_drain = c5[1] + offset
-    canvas.rect("Metal1", c5[1] - column, via_low, m4_drain + column, m4_channel + um(m4.w) // 2)
-    canvas.rect("Metal2", c5[1] - rules.V1_a // 2 - rules.V1_c1, um(N1_TRACK[0]),
-                n1_x + rules.V1_a // 2 + rules.V1_c1, um(N1_TRACK[1]))
-
-    # Y: M6 drains on the Metal2 track, M7's drain straight up into M6's last drain
-    y_mid = (um(Y_TRACK[0]) + um(Y_TRACK[1])) // 2
-    for x in c6[1::2]:
-        canvas.rect("Metal1", x - (rules.V1_a // 2 + rules.V1_c), y_mid - landing_tall // 2,
-                    x + (rules.V1_a // 2 + rules.V1_c), y_mid + landing_tall // 2)
-        canvas.via1(x, y_mid)
-    m7_drain = c6[-1] + offset
-    canvas.rect("Metal1", c6[-1] - column, m7_channel + um(m7.w) // 2, m7_drain + column, p_mid)
-    y_track = canvas.rect("Metal2", c6[1] - rules.V1_a // 2 - rules.V1_c1, um(Y_TRACK[0]),
-                          c6[-1] + rules.V1_a // 2 + rules.V1_c1, um(Y_TRACK[1]))
+    # Y on the second stage's output track
+    low, high = second["track"]
+    if (low + high) // 2 == via_y:
+        raise CellError("PSTR: a second stage with its wide device below has no free track for Y")
+    y_track = canvas.rect("Metal2", second["track_left"], low, second["track_right"], high)
     canvas.pin("Metal2", "Y", y_track)
 
-    if c6[-1] + offset + half + rules.Cnt_c + rules.NW_c > width:
-        raise CellError("PSTR: devices do not fit the cell width")
-
-    # M6's implant runs on to the right edge, where a kit neighbour's PMOS implant may
+    # the last PMOS implant runs on to the right edge, where a kit neighbour's PMOS implant may
     # reach past its own edge; stopping short would leave a pSD.b gap between the two
-    m6_right = c6[-1] + half + rules.Cnt_c
-    canvas.rect("pSD", m6_right, p_y - rules.pSD_i, width, p_top + rules.pSD_i)
-    return {"A": a_pad, "Y": y_track}
+    if second["pmos_implant"]:
+        low, high, right = second["pmos_implant"]
+        canvas.rect("pSD", right, low, width, high)
+    return {"A": first["input"], "Y": y_track}
+
+
+def input_pad(canvas, x, y, right_edge=True):
+    """Metal1 pad around a contact at (x, y); its right edge on the contact's when right_edge."""
+    rules = canvas.rules
+    half = rules.Cnt_a // 2
+    height = rules.Cnt_a + 2 * rules.M1_c1
+    width = snap_up(rules.M1_area / height)
+    if right_edge:
+        return canvas.rect("Metal1", x + half - width, y - height // 2, x + half, y + height // 2)
+    return canvas.rect("Metal1", x - half, y - height // 2, x - half + width, y + height // 2)
+
+
+def wide_nmos(canvas, left, wide, narrow, with_via):
+    """A stage whose wide NMOS sits below and narrow PMOS on its first gate line.
+
+    The input contact sits left of the first gate between the rows, and the NMOS drains
+    go up to a Metal2 track between the rows.
+    """
+    rules = canvas.rules
+    height = canvas.height
+    half = rules.Cnt_a // 2
+    n_y, p_y = um(NMOS_BOTTOM), um(PMOS_BOTTOM)
+    finger = wide.w / wide.ng
+    n_top = n_y + um(finger)
+    gap_n, c = columns(left, finger, wide.l, wide.ng, rules)
+    gap_p, _ = columns(0, narrow.w, narrow.l, 1, rules)
+    offset = gap_p - gap_n
+    bone = rules.Cnt_a + 2 * rules.Cnt_c
+    contact_y = (um(GAP_TRACK[0]) + um(GAP_TRACK[1])) // 2
+    poly_top = contact_y + half + rules.Cnt_d
+
+    canvas.place("mos_strip", {"type": "sg13_lv_nmos", "w": finger, "l": wide.l, "nf": wide.ng, "bulk": "VSS",
+                               "gate": "top"}, left, n_y)
+    bar_top = n_top + max(rules.Gat_c, rules.Gat_d + rules.Gat_a)
+    channel = p_y + max(0, bone - um(narrow.w)) // 2
+    extend = channel - rules.Gat_c - poly_top
+    canvas.place("mos_strip", {"type": "sg13_lv_pmos", "w": narrow.w, "l": narrow.l, "nf": 1, "bulk": "VDD",
+                               "gate": "bottom", "extend": extend * 1e-3},
+                 c[0] - offset - rules.Cnt_c - half, channel)
+
+    # input contact left of the first gate line
+    x = left + um(0.20)
+    canvas.rect("GatPoly", x - half - rules.Cnt_d, bar_top - rules.Gat_a, c[0] + half + gap_n + um(wide.l), poly_top)
+    canvas.contact(x, contact_y)
+    pad = input_pad(canvas, x, contact_y)
+    if with_via:
+        raise CellError("PSTR: a wide-NMOS stage takes its input on Metal1 only")
+
+    # sources to the rails, drains up to the track
+    n_mid = (n_y + n_top) // 2
+    for source in c[0::2]:
+        canvas.rect("Metal1", source - half, 0, source + half, n_mid)
+    p_source = c[0] - offset
+    canvas.rect("Metal1", p_source - half, channel + um(narrow.w) // 2, p_source + half, height)
+    landing_tall = rules.V1_a + 2 * rules.V1_c1
+    via_low, via_high = contact_y - landing_tall // 2, contact_y + landing_tall // 2
+    for drain in c[1::2]:
+        canvas.rect("Metal1", drain - half, n_mid, drain + half, via_high)
+        canvas.rect("Metal1", drain - rules.V1_a // 2 - rules.V1_c, via_low, drain + rules.V1_a // 2 + rules.V1_c,
+                    via_high)
+        canvas.via1(drain, contact_y)
+    p_drain = c[1] + offset
+    canvas.rect("Metal1", c[1] - half, via_low, p_drain + half, channel + um(narrow.w) // 2)
+    right = c[-1] + half + rules.Cnt_c
+    return {"input": pad, "track": (um(GAP_TRACK[0]), um(GAP_TRACK[1])),
+            "track_left": c[1] - rules.V1_a // 2 - rules.V1_c1,
+            "track_right": c[-1] + rules.V1_a // 2 + rules.V1_c1, "right": right, "pmos_implant": None}
+
+
+def wide_pmos(canvas, left, wide, narrow, with_via):
+    """A stage whose wide PMOS sits above and narrow NMOS on its last gate line.
+
+    The input contact sits between the rows under the wide device's gate bar, and the
+    PMOS drains go to a Metal2 track over the PMOS row.
+    """
+    rules = canvas.rules
+    height = canvas.height
+    half = rules.Cnt_a // 2
+    n_y, p_y = um(NMOS_BOTTOM), um(PMOS_BOTTOM)
+    finger = wide.w / wide.ng
+    p_top = p_y + um(finger)
+    gap_p, c = columns(left, finger, wide.l, wide.ng, rules)
+    gap_n, _ = columns(0, narrow.w, narrow.l, 1, rules)
+    offset = gap_n - gap_p
+    bone = rules.Cnt_a + 2 * rules.Cnt_c
+    contact_y = (um(GAP_TRACK[0]) + um(GAP_TRACK[1])) // 2
+
+    canvas.place("mos_strip", {"type": "sg13_lv_pmos", "w": finger, "l": wide.l, "nf": wide.ng, "bulk": "VDD",
+                               "gate": "bottom"}, left, p_y)
+    bar_bottom = p_y - max(rules.Gat_c, rules.Gat_d + rules.Gat_a)
+    channel = n_y + max(0, bone - um(narrow.w)) // 2
+    extend = bar_bottom + rules.Gat_a - (channel + um(narrow.w) + rules.Gat_c)
+    canvas.place("mos_strip", {"type": "sg13_lv_nmos", "w": narrow.w, "l": narrow.l, "nf": 1, "bulk": "VSS",
+                               "gate": "top", "extend": extend * 1e-3, "grow": "gate"},
+                 c[-2] - offset - rules.Cnt_c - half, channel)
+
+    # input contact between the last two source-drain columns but one, under the gate bar
+    x = (c[-3] + c[-2]) // 2 + um(0.20)
+    x -= x % 10
+    narrow_gate_right = c[-2] + half + gap_p + um(narrow.l)
+    canvas.rect("GatPoly", x - half - rules.Cnt_d, contact_y - half - rules.Cnt_d,
+                max(x + half + rules.Cnt_d, narrow_gate_right), bar_bottom + rules.Gat_a)
+    canvas.contact(x, contact_y)
+    landing_tall = rules.V1_a + 2 * rules.V1_c1
+    if with_via:
+        landing_wide = max(landing_tall, snap_up(rules.M1_area / landing_tall, 10))
+        pad = canvas.rect("Metal1", x - landing_wide // 2, contact_y - landing_tall // 2, x + landing_wide // 2,
+                          contact_y + landing_tall // 2)
+        canvas.via1(x, contact_y)
+    else:
+        pad = input_pad(canvas, x, contact_y, right_edge=False)
+
+    # sources to the rails, drains to the track, the narrow drain up into the last column
+    p_mid = (p_y + p_top) // 2
+    for source in c[0::2]:
+        canvas.rect("Metal1", source - half, p_mid, source + half, height)
+    n_source = c[-2] - offset
+    canvas.rect("Metal1", n_source - half, 0, n_source + half, channel + um(narrow.w) // 2)
+    track_mid = (um(ROW_TRACK[0]) + um(ROW_TRACK[1])) // 2
+    for drain in c[1::2]:
+        canvas.rect("Metal1", drain - rules.V1_a // 2 - rules.V1_c, track_mid - landing_tall // 2,
+                    drain + rules.V1_a // 2 + rules.V1_c, track_mid + landing_tall // 2)
+        canvas.via1(drain, track_mid)
+    n_drain = c[-1] + offset
+    canvas.rect("Metal1", c[-1] - half, channel + um(narrow.w) // 2, n_drain + half, p_mid)
+    right = max(c[-1], n_drain) + half + rules.Cnt_c
+    implant = (p_y - rules.pSD_i, p_top + rules.pSD_i, c[-1] + half + rules.Cnt_c)
+    return {"input": pad, "via": (x, contact_y), "track": (um(ROW_TRACK[0]), um(ROW_TRACK[1])),
+            "track_left": c[1] - rules.V1_a // 2 - rules.V1_c1,
+            "track_right": c[-1] + rules.V1_a // 2 + rules.V1_c1, "right": right, "pmos_implant": implant}

@@ -1,0 +1,560 @@
+"""Strike bench on SLICE_SET_P: threshold LET, output width and the stretcher's margin."""
+
+import argparse
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# strike: the paper's double exponential, Q = 1.035e-2 pC per um per MeV cm2/mg over l = 2.1 um
+TAU_RISE = 10e-12
+TAU_FALL = 100e-12
+DEPTH_UM = 2.1
+CHARGE_PER_LET = 1.035e-2 * DEPTH_UM * 1e-12      # C per MeV cm2/mg, 21.735 fC
+
+SIZES = (2, 4, 10)
+GRID = (1, 2, 4, 10, 60, 100)
+NEAR = (1.01, 1.03, 1.1)   # multiples of each threshold where the stretch margin is also measured
+LOWEST, HIGHEST = 0.1, 100.0
+STEPS = 11
+STUCK, DEAF = 0.0, 1000.0
+
+STRIKE_AT = 0.2e-9
+STOP = 6e-9
+STEP = 1e-12
+JUNCTION_DROP = 0.6        # a forward-biased drain junction, for the loop-back flag
+
+
+class StrikeError(RuntimeError):
+    pass
+
+
+# source
+
+def charge(let):
+    return CHARGE_PER_LET * let
+
+
+def amplitude(let):
+    """Peak scale of the double exponential, Q / (tau_fall - tau_rise)."""
+    return charge(let) / (TAU_FALL - TAU_RISE)
+
+
+def current(t, let, delay=STRIKE_AT):
+    """The strike current at times t, in A."""
+    t = np.asarray(t, dtype=float) - delay
+    shape = np.where(t > 0, np.exp(-np.clip(t, 0, None) / TAU_FALL) - np.exp(-np.clip(t, 0, None) / TAU_RISE), 0.0)
+    return amplitude(let) * shape
+
+
+def source_line(name, plus, minus, let, delay=STRIKE_AT):
+    """One EXP current source with equal delays, which is exactly the double exponential."""
+    return (f"{name} {plus} {minus} EXP(0 {amplitude(let):.6e} {delay:.4e} {TAU_RISE:.4e} "
+            f"{delay:.4e} {TAU_FALL:.4e})")
+
+
+# waveform measures
+
+def crossings(times, values, level):
+    """Times at which values cross level, with +1 for a rise and -1 for a fall."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.shape != values.shape or times.size < 2:
+        raise StrikeError("a waveform needs matching time and value columns of two points or more")
+    if np.any(np.diff(times) < 0) or not np.all(np.isfinite(values)):
+        raise StrikeError("a waveform has time going backwards or a value that is not finite")
+    above = values > level
+    found = []
+    for index in np.nonzero(above[1:] != above[:-1])[0]:
+        t0, t1, v0, v1 = times[index], times[index + 1], values[index], values[index + 1]
+        at = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+        found.append((float(at), 1 if v1 > v0 else -1))
+    return found
+
+
+def pulse_width(times, values, level):
+    """Time from the first rise through level to the next fall, or 0 when there is no rise.
+
+    A pulse that rises and has not fallen by the end of the run is an error, because its
+    width is unknown, not zero.
+    """
+    edges = crossings(times, values, level)
+    rises = [at for at, sense in edges if sense > 0]
+    if not rises:
+        return 0.0
+    falls = [at for at, sense in edges if sense < 0 and at > rises[0]]
+    if not falls:
+        raise StrikeError(f"the pulse rose through {level:.3f} V and had not fallen by {times[-1] * 1e9:.2f} ns")
+    return falls[0] - rises[0]
+
+
+def integral(times, values):
+    from scipy.integrate import trapezoid
+
+    return float(trapezoid(np.asarray(values, dtype=float), np.asarray(times, dtype=float)))
+
+
+# figures from per-LET results
+
+def above(threshold, grid=GRID):
+    """Grid LETs strictly above a slice's threshold."""
+    return [let for let in grid if let > threshold]
+
+
+def stretch_margin(out_widths, sense_widths, threshold, grid=GRID):
+    """Least OUT width less SENSE width over the grid LETs above threshold, or None."""
+    lets = above(threshold, grid)
+    if not lets:
+        return None
+    return min(out_widths[let] - sense_widths[let] for let in lets)
+
+
+def width_drop(widths, threshold, grid=GRID):
+    """Largest fall of width from one grid LET to the next higher one above threshold, 0 if none."""
+    lets = above(threshold, grid)
+    drops = [widths[low] - widths[high] for low, high in zip(lets, lets[1:])]
+    return max([0.0] + drops)
+
+
+def threshold_rise(thresholds, sizes=SIZES):
+    """Least percentage rise of threshold from each size to the next larger one."""
+    rises = []
+    for small, large in zip(sizes, sizes[1:]):
+        low, high = thresholds[small], thresholds[large]
+        if low <= 0 or high in (STUCK, DEAF) or low == DEAF:
+            return None
+        rises.append((high / low - 1) * 100)
+    return min(rises)
+
+
+class Bisection:
+    """Least LET at which a slice's OUT passes VDD/2, closed in log(LET)."""
+
+    def __init__(self, low=LOWEST, high=HIGHEST, steps=STEPS):
+        self.low, self.high, self.steps = low, high, steps
+        self.result = None
+        self.done_steps = 0
+
+    def ends(self, passes_low, passes_high):
+        if passes_low:
+            self.result = STUCK
+        elif not passes_high:
+            self.result = DEAF
+
+    def next_let(self):
+        return math.sqrt(self.low * self.high)
+
+    def step(self, passed):
+        middle = self.next_let()
+        if passed:
+            self.high = middle
+        else:
+            self.low = middle
+        self.done_steps += 1
+        if self.done_steps >= self.steps:
+            self.result = self.high
+
+    @property
+    def finished(self):
+        return self.result is not None
+
+
+# decks and runs
+
+def kit_spiceinit():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise StrikeError("PDK_ROOT is not set")
+    path = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    if not path.is_file():
+        raise StrikeError(f"the kit's .spiceinit is missing: {path}")
+    return path.read_text()
+
+
+def island_figures(size, gds_dir=ROOT / "build" / "gds"):
+    path = Path(gds_dir) / f"SLICE{size}_PSBBICS_P.island.json"
+    if not path.is_file():
+        raise StrikeError(f"island figures missing: {path}; run make first")
+    try:
+        figures = json.loads(path.read_text())
+        return float(figures["area_um2"]), float(figures["perimeter_um"])
+    except (ValueError, KeyError, TypeError) as error:
+        raise StrikeError(f"island figures in {path} are garbled: {error}") from None
+
+
+def with_ammeter(netlist, size=10):
+    """The extracted netlist with a 0 V source in series with M1 of one slice's sensor.
+
+    M1 is the PMOS whose gate and one terminal are that slice's BP and whose other terminal
+    is VDD. The ammeter lets the bench integrate the charge that the sensor really sees.
+    """
+    bp = f"S{size}_BP"
+    pattern = re.compile(rf"^(X\S+) (VDD {bp} {bp}|{bp} {bp} VDD) (VDD sg13_lv_pmos .*)$", re.M)
+    found = pattern.findall(netlist)
+    if len(found) != 1:
+        raise StrikeError(f"expected one diode-connected PMOS on {bp}, found {len(found)}")
+    name, terminals, rest = found[0]
+    node = f"m1_supply_{size}"
+    terminals = terminals.replace("VDD", node)
+    replaced = pattern.sub(f"{name} {terminals} {rest}\nVm1s{size} VDD {node} 0", netlist)
+    return replaced
+
+
+def slice_nets(size):
+    """Port nets of one slice in SLICE_SET_P order: inputs chained, first input high."""
+    prefix = f"s{size}_"
+    inputs = ["vpwr"] + [f"{prefix}y{i}" for i in range(size - 1)]
+    outputs = [f"{prefix}y{i}" for i in range(size)]
+    return inputs + outputs + [f"{prefix}bp", "vg", f"{prefix}sense", f"{prefix}out"]
+
+
+def deck_text(lets, header, netlist, inv_mb, data_file, sizes=SIZES, stop=STOP, levels=None):
+    """One transient run that strikes every slice at its own LET.
+
+    With levels (a dict of size to (OUT level, SENSE level)) the run also measures each
+    slice's crossings with ngspice's meas, for the second width measurement.
+    """
+    lines = ["strike on SLICE_SET_P", f".include {header}", f".include {netlist}", f".include {inv_mb}",
+             "* The supply node is not called vdd: on a long instance line ngspice's parameter",
+             "* substitution replaces a node named like the vdd parameter with its value.",
+             "Vdd vpwr 0 {vdd}", "Vss vss 0 0", "Vg vg 0 {vg}"]
+    nets = []
+    for size in sizes:
+        nets += slice_nets(size)
+    lines.append(f"Xset {' '.join(nets + ['vpwr', 'vss'])} SLICE_SET_P")
+    for size in sizes:
+        area, perimeter = island_figures(size)
+        prefix = f"s{size}_"
+        lines.append(f"Xload{size} {prefix}y{size - 1} {prefix}load vpwr vpwr vss INV_MB")
+        lines.append(f"Xwell{size} {prefix}bp vss ddnwpsub ab={area:.4f}p pb={perimeter:.4f}u")
+        lines.append(source_line(f"Istrike{size}", f"{prefix}bp", f"{prefix}y0", lets[size]))
+    vectors = []
+    for size in sizes:
+        prefix = f"s{size}_"
+        vectors += [f"v({prefix}out)", f"v({prefix}sense)", f"v({prefix}bp)", f"v({prefix}y0)",
+                    f"@istrike{size}[current]"]
+    vectors.append("v.xset.vm1s10#branch")
+    lines += [f".tran {STEP:.0e} {stop:.3e} 0 {STEP:.0e}", ".control", f"save {' '.join(vectors)}", "run"]
+    for size, (out_level, sense_level) in (levels or {}).items():
+        for net, level, tag in ((f"s{size}_out", out_level, "out"), (f"s{size}_sense", sense_level, "sense")):
+            lines.append(f"meas tran {tag}_rise_{size} when v({net})={level:.6f} rise=1")
+            lines.append(f"meas tran {tag}_fall_{size} when v({net})={level:.6f} fall=1")
+    lines += ["set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+              f"wrdata {data_file} {' '.join(vectors)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n", vectors
+
+
+def switching_deck(header, netlist, inv_mb, data_file, sizes=SIZES):
+    """DC sweep of every stretcher with its SENSE forced, on the same netlist and corner."""
+    lines = ["stretcher switching voltage on SLICE_SET_P", f".include {header}", f".include {netlist}",
+             f".include {inv_mb}", "Vdd vpwr 0 {vdd}", "Vss vss 0 0", "Vg vg 0 {vg}", "Vforce force 0 0"]
+    nets = []
+    for size in sizes:
+        chained = slice_nets(size)
+        chained[-2] = "force"
+        nets += chained
+    lines.append(f"Xset {' '.join(nets + ['vpwr', 'vss'])} SLICE_SET_P")
+    lines += [".dc Vforce 0 {vdd} 1m", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+              "run", f"wrdata {data_file} {' '.join(f'v(s{size}_out)' for size in sizes)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_data(path, names):
+    """Columns written by wrdata with wr_singlescale and wr_vecnames: the scale, then one per vector."""
+    path = Path(path)
+    if not path.is_file():
+        raise StrikeError(f"ngspice wrote no data file {path}")
+    try:
+        table = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise StrikeError(f"{path} is garbled: {error}") from None
+    if table.shape[1] != len(names) + 1 or table.shape[0] < 2:
+        raise StrikeError(f"{path} has {table.shape[1]} columns and {table.shape[0]} rows, "
+                          f"expected {len(names) + 1} columns")
+    return table[:, 0], {name: table[:, i + 1] for i, name in enumerate(names)}
+
+
+def run_ngspice(deck, folder, name, limit=2000, measures=False):
+    """One single-threaded ngspice run in its own folder; any error fails the bench.
+
+    With measures, a meas that finds no crossing is allowed: the caller compares the
+    measured crossings with its own.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(kit_spiceinit() + "\nset num_threads=1\n")
+    deck_path = folder / f"{name}.sp"
+    deck_path.write_text(deck)
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    if not shutil.which("ngspice"):
+        raise StrikeError("ngspice is not on PATH")
+    try:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, env=environment,
+                                capture_output=True, text=True, timeout=limit)
+    except subprocess.TimeoutExpired:
+        raise StrikeError(f"{name}: ngspice ran past {limit} s") from None
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    problems = [line for line in log.splitlines()
+                if re.search(r"\berror\b|singular|timestep too small|aborted", line, re.I)
+                and not (measures and re.search(r"measure|meas tran|out of interval|when\(WHEN\)", line, re.I))]
+    if result.returncode or problems:
+        raise StrikeError(f"{name}: ngspice failed ({result.returncode}): {'; '.join(problems[:3])}")
+    return log
+
+
+def parameter(text, key):
+    match = re.search(rf"\b{key}=([-+0-9.eE]+)([a-zA-Z]*)", text)
+    if not match:
+        raise StrikeError(f"no {key} in: {text.strip()}")
+    scale = {"": 1.0, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}.get(match.group(2).lower())
+    if scale is None:
+        raise StrikeError(f"unknown unit {match.group(2)} in: {text.strip()}")
+    return float(match.group(1)) * scale
+
+
+def bp_capacitance_ff(netlist, size):
+    """BP's capacitance by hand: wiring, gates of M1 and M2, junctions on BP, and the well diode.
+
+    The junction and gate figures come from the process specification, so this is a first-order
+    estimate that does not use the simulator's models.
+    """
+    from . import hand
+
+    bp = f"S{size}_BP"
+    wiring = junctions = gates = 0.0
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0][0] in "Cc" and len(words) >= 4 and bp in words[1:3]:
+            wiring += parameter(f"c={words[3]}", "c") * 1e15
+        elif words[0][0] in "Xx" and "sg13_lv_pmos" in words:
+            drain, gate, source, bulk = words[1:5]
+            width, length = parameter(line, "w") * 1e6, parameter(line, "l") * 1e6
+            if gate == bp:
+                gates += hand.gate_cap_ff(width, length)
+            if bulk == bp:
+                junctions += hand.junction_cap_ff((parameter(line, "ad") + parameter(line, "as")) * 1e12)
+            else:
+                for terminal, key in ((drain, "ad"), (source, "as")):
+                    if terminal == bp:
+                        junctions += hand.junction_cap_ff(parameter(line, key) * 1e12)
+    return wiring, gates, junctions
+
+
+def hand_threshold(netlist, size, vdd, vg):
+    """First-order threshold LET of one slice and the parts it is made of."""
+    from . import hand
+    from .schematic import read_schematic
+
+    devices = {d.name.upper(): d for d in read_schematic(ROOT / "schematics" / "BBICS_P.spice")["BBICS_P"].devices}
+    trip = hand.bbics_trip_ua(devices["XM3"].w * devices["XM3"].m, vg, vdd)
+    area, perimeter = island_figures(size)
+    well = hand.well_cap_ff(area, perimeter, vdd, hand.kit_well_model())
+    wiring, gates, junctions = bp_capacitance_ff(netlist, size)
+    total = wiring + gates + junctions + well
+    let, swing = hand.threshold_let(total, trip, devices["XM1"].w, vdd, CHARGE_PER_LET * 1e15)
+    return let, {"wiring_ff": wiring, "gates_ff": gates, "junctions_ff": junctions, "well_ff": well,
+                 "bp_cap_ff": total, "swing_v": swing, "trip_ua": trip}
+
+
+def measured(log, tag, size):
+    """A crossing time that ngspice's meas printed, or None where it found none."""
+    match = re.search(rf"^{tag}_{size}\s*=\s*([-+0-9.eE]+)", log, re.M)
+    return float(match.group(1)) if match else None
+
+
+class Bench:
+    """The runs of one corner, each in its own folder under work."""
+
+    def __init__(self, work, header, netlist, vdd, vg, sizes=SIZES, stop=STOP):
+        self.work = Path(work)
+        self.work.mkdir(parents=True, exist_ok=True)
+        self.header = Path(header).resolve()
+        self.vdd = vdd
+        self.vg = vg
+        self.sizes = sizes
+        self.stop = stop
+        self.inv_mb = ROOT / "schematics" / "INV_MB.spice"
+        source = Path(netlist).read_text()
+        self.netlist = self.work / "cells_m1.spice"
+        self.netlist.write_text(with_ammeter(source))
+        self.runs = 0
+
+    def switching(self):
+        data = self.work / "switching.dat"
+        run_ngspice(switching_deck(self.header, self.netlist, self.inv_mb, data.name, self.sizes), self.work,
+                    "switching")
+        self.runs += 1
+        names = [f"v(s{size}_out)" for size in self.sizes]
+        sweep, columns = read_data(data, names)
+        found = {}
+        for size in self.sizes:
+            rises = [at for at, sense in crossings(sweep, columns[f"v(s{size}_out)"], self.vdd / 2) if sense > 0]
+            if len(rises) != 1:
+                raise StrikeError(f"SLICE{size}: the stretcher's DC sweep crosses VDD/2 {len(rises)} times")
+            found[size] = rises[0]
+        return found
+
+    def strike(self, lets, name, levels=None):
+        folder = self.work / name
+        deck, vectors = deck_text(lets, self.header, self.netlist, self.inv_mb, "strike.dat", self.sizes,
+                                  self.stop, levels)
+        log = run_ngspice(deck, folder, "strike", measures=bool(levels))
+        self.runs += 1
+        times, columns = read_data(folder / "strike.dat", vectors)
+        return times, columns, log
+
+
+def corner(bench, vdd, report=print):
+    """Every figure of one corner; returns them as a dict of name to value."""
+    half = vdd / 2
+    figures = {}
+    switching = bench.switching()
+    for size, level in switching.items():
+        figures[f"switching_n{size}_v"] = level
+
+    # threshold: both ends, then bisection in log(LET)
+    searches = {size: Bisection() for size in bench.sizes}
+    ends = {}
+    for let, name in ((LOWEST, "low_end"), (HIGHEST, "high_end")):
+        times, columns, _ = bench.strike({size: let for size in bench.sizes}, name)
+        ends[let] = {size: columns[f"v(s{size}_out)"].max() > half for size in bench.sizes}
+    for size, search in searches.items():
+        search.ends(ends[LOWEST][size], ends[HIGHEST][size])
+    step = 0
+    while not all(search.finished for search in searches.values()):
+        lets = {size: (1.0 if search.finished else search.next_let()) for size, search in searches.items()}
+        times, columns, _ = bench.strike(lets, f"bisect_{step:02d}")
+        for size, search in searches.items():
+            if not search.finished:
+                search.step(columns[f"v(s{size}_out)"].max() > half)
+        step += 1
+    thresholds = {size: search.result for size, search in searches.items()}
+    for size, value in thresholds.items():
+        figures[f"threshold_let_n{size}"] = value
+
+    # grid: widths, margins and the second measurements
+    out_widths = {size: {} for size in bench.sizes}
+    sense_widths = {size: {} for size in bench.sizes}
+    meas_error = 0.0
+    charge_error = 0.0
+    flagged = []
+    levels = {size: (half, switching[size]) for size in bench.sizes}
+    for let in GRID:
+        times, columns, log = bench.strike({size: let for size in bench.sizes}, f"grid_{let:g}", levels)
+        for size in bench.sizes:
+            out = pulse_width(times, columns[f"v(s{size}_out)"], half)
+            sense = pulse_width(times, columns[f"v(s{size}_sense)"], switching[size])
+            out_widths[size][let], sense_widths[size][let] = out, sense
+            figures[f"width_let{let:g}_n{size}_ps"] = out * 1e12
+            for tag, width in (("out", out), ("sense", sense)):
+                rise, fall = measured(log, f"{tag}_rise", size), measured(log, f"{tag}_fall", size)
+                other = fall - rise if rise is not None and fall is not None and fall > rise else 0.0
+                meas_error = max(meas_error, abs(other - width) * 1e12)
+            # ngspice reports a current source's current as positive from its plus node through
+            # the source to its minus node, which is out of BP here
+            simulated = integral(times, columns[f"@istrike{size}[current]"])
+            charge_error = max(charge_error, abs(simulated / charge(let) - 1) * 100)
+        y0 = columns["v(s10_y0)"]
+        bp = columns["v(s10_bp)"]
+        sensed = abs(integral(times, columns["v.xset.vm1s10#branch"]))
+        figures[f"y0_peak_let{let:g}_v"] = float(y0.max())
+        figures[f"bp_min_let{let:g}_v"] = float(bp.min())
+        figures[f"sensed_charge_let{let:g}_fc"] = sensed * 1e15
+        if float(np.max(y0 - bp)) > JUNCTION_DROP:
+            flagged.append(let)
+    figures["forward_biased_lets"] = len(flagged)
+    figures["first_forward_biased_let"] = min(flagged) if flagged else 0.0
+    figures["width_meas_error_ps"] = meas_error
+    figures["charge_error_pct"] = charge_error
+
+    # required behaviour
+    margins = [stretch_margin({let: out_widths[size][let] * 1e12 for let in GRID},
+                              {let: sense_widths[size][let] * 1e12 for let in GRID}, thresholds[size])
+               for size in bench.sizes]
+    margins = [margin for margin in margins if margin is not None]
+    figures["stretch_margin_ps"] = min(margins) if margins else -1000.0
+    figures["width_drop_ps"] = max(width_drop({let: out_widths[size][let] * 1e12 for let in GRID}, thresholds[size])
+                                   for size in bench.sizes)
+    rise = threshold_rise(thresholds, bench.sizes)
+    figures["threshold_rise_pct"] = rise if rise is not None else -100.0
+
+    # threshold bracket: just under each threshold must stay quiet
+    found = {size: value for size, value in thresholds.items() if value not in (STUCK, DEAF)}
+    if found:
+        lets = {size: found.get(size, 1.0) / 1.02 for size in bench.sizes}
+        times, columns, _ = bench.strike(lets, "bracket")
+        quiet = all(columns[f"v(s{size}_out)"].max() <= half for size in found)
+        figures["threshold_bracket_ok"] = 1.0 if quiet else 0.0
+    else:
+        figures["threshold_bracket_ok"] = 0.0
+    # just above threshold, where OUT only just passes VDD/2
+    near_margin = None
+    widening = {}
+    for factor in NEAR:
+        if not found:
+            break
+        lets = {size: found.get(size, 1.0) * factor for size in bench.sizes}
+        times, columns, _ = bench.strike(lets, f"near_{factor:g}")
+        for size in found:
+            out = pulse_width(times, columns[f"v(s{size}_out)"], half)
+            sense = pulse_width(times, columns[f"v(s{size}_sense)"], switching[size])
+            margin = (out - sense) * 1e12
+            figures[f"near_margin_x{factor:g}_n{size}_ps"] = margin
+            near_margin = margin if near_margin is None else min(near_margin, margin)
+            if margin >= 1 and size not in widening:
+                widening[size] = lets[size]
+    figures["near_threshold_margin_ps"] = near_margin if near_margin is not None else -1000.0
+    for size in found:
+        candidates = [widening[size]] if size in widening else []
+        candidates += [let for let in above(thresholds[size])
+                       if (out_widths[size][let] - sense_widths[size][let]) * 1e12 >= 1]
+        figures[f"widening_from_let_n{size}"] = min(candidates) if candidates else DEAF
+
+    # first-order hand threshold of the largest slice
+    size = max(bench.sizes)
+    estimate, parts = hand_threshold(bench.netlist.read_text(), size, vdd, bench.vg)
+    figures[f"hand_threshold_n{size}"] = estimate
+    for key, value in parts.items():
+        figures[f"hand_{key}"] = value
+    measured_threshold = thresholds[size]
+    figures[f"hand_ratio_n{size}"] = (measured_threshold / estimate if measured_threshold not in (STUCK, DEAF)
+                                      else 0.0)
+    figures["runs"] = bench.runs
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m mesa_bulk.strike")
+    parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    parser.add_argument("--vg", type=float, default=float(os.environ.get("SIGNOFF_VG", "nan")))
+    args = parser.parse_args(argv)
+    if not args.work or not args.header or not args.netlist or math.isnan(args.vdd) or math.isnan(args.vg):
+        print("strike: give --work, --header, --netlist, --vdd and --vg, or run it from signoff", file=sys.stderr)
+        return 2
+    try:
+        bench = Bench(args.work, args.header, args.netlist, args.vdd, args.vg)
+        figures = corner(bench, args.vdd)
+    except (StrikeError, OSError) as error:
+        print(f"strike: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
