@@ -103,6 +103,8 @@ EPSILON_OXIDE = 3.9 * 8.854e-12
 
 def pmos_vsg_at(current_ua, width_um, vdd):
     """VSG at which a diode-connected short PMOS carries current_ua, by bisection on the alpha-power law."""
+    if not current_ua > 0:
+        raise HandError(f"the current must be positive, not {current_ua}")
     reference = P_VTH - P_DIBL * (vdd - VDS_LOW)
 
     def amount(vsg):

@@ -69,8 +69,8 @@ def crossings(times, values, level):
     values = np.asarray(values, dtype=float)
     if times.shape != values.shape or times.size < 2:
         raise StrikeError("a waveform needs matching time and value columns of two points or more")
-    if np.any(np.diff(times) < 0) or not np.all(np.isfinite(values)):
-        raise StrikeError("a waveform has time going backwards or a value that is not finite")
+    if not np.all(np.isfinite(times)) or np.any(np.diff(times) < 0) or not np.all(np.isfinite(values)):
+        raise StrikeError("a waveform has time going backwards or a time or value that is not finite")
     above = values > level
     found = []
     for index in np.nonzero(above[1:] != above[:-1])[0]:
@@ -304,7 +304,7 @@ def run_ngspice(deck, folder, name, limit=2000, measures=False):
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     problems = [line for line in log.splitlines()
-                if re.search(r"\berror\b|singular|timestep too small|aborted", line, re.I)
+                if re.search(r"\berror\b|singular|timestep too small|aborted|ignored", line, re.I)
                 and not (measures and re.search(r"measure|meas tran|out of interval|when\(WHEN\)", line, re.I))]
     if result.returncode or problems:
         raise StrikeError(f"{name}: ngspice failed ({result.returncode}): {'; '.join(problems[:3])}")
@@ -348,6 +348,8 @@ def bp_capacitance_ff(netlist, size):
                 for terminal, key in ((drain, "ad"), (source, "as")):
                     if terminal == bp:
                         junctions += hand.junction_cap_ff(parameter(line, key) * 1e12)
+    if not (wiring or gates or junctions):
+        raise StrikeError(f"the netlist has no capacitor or device on {bp}")
     return wiring, gates, junctions
 
 

@@ -1,0 +1,527 @@
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.integrate import quad
+
+from mesa_bulk import hand, strike
+from mesa_bulk.strike import StrikeError
+
+CASES = Path(__file__).resolve().parent / "cases" / "strike"
+
+NS = 1e-9
+
+
+def close(expected, rel=1e-9):
+    # Charges and capacitances in SI units are far below pytest's default absolute tolerance.
+    return pytest.approx(expected, rel=rel, abs=0)
+
+
+def exp_fields(line):
+    match = re.fullmatch(r"(\S+) (\S+) (\S+) EXP\(([^)]*)\)", line)
+    assert match, f"not an EXP current source: {line}"
+    name, plus, minus, fields = match.groups()
+    return name, plus, minus, [float(field) for field in fields.split()]
+
+
+def exp_waveform(t, fields):
+    """ngspice's EXP source, written out from its manual."""
+    low, high, delay_rise, tau_rise, delay_fall, tau_fall = fields
+    t = np.asarray(t, dtype=float)
+    rise = np.where(t > delay_rise, (high - low) * (1 - np.exp(-np.clip(t - delay_rise, 0, None) / tau_rise)), 0.0)
+    fall = np.where(t > delay_fall, (low - high) * (1 - np.exp(-np.clip(t - delay_fall, 0, None) / tau_fall)), 0.0)
+    return low + rise + fall
+
+
+# source
+
+def test_charge_per_let():
+    # 1.035e-2 pC/um over 2.1 um of collection depth
+    assert strike.CHARGE_PER_LET * 1e15 == close(21.735)
+    assert strike.charge(2.0) * 1e15 == close(43.47)
+
+
+@pytest.mark.parametrize("let", [0.1, 1.7, 60.0])
+def test_amplitude_carries_the_charge(let):
+    assert strike.amplitude(let) * (strike.TAU_FALL - strike.TAU_RISE) == close(strike.charge(let), rel=1e-12)
+
+
+def test_amplitude_hand_value():
+    # 21.735 fC over 90 ps
+    assert strike.amplitude(1.0) * 1e6 == close(241.5)
+
+
+@pytest.mark.parametrize("let", [1.0, 37.0])
+def test_current_integrates_to_the_charge(let):
+    start = strike.STRIKE_AT
+    peak = start + math.log(strike.TAU_FALL / strike.TAU_RISE) * strike.TAU_RISE * strike.TAU_FALL / (
+        strike.TAU_FALL - strike.TAU_RISE)
+
+    # The charge is far below quad's default absolute tolerance, so only the relative one is used.
+    total, _ = quad(lambda t: float(strike.current(t, let)), start, start + 60 * strike.TAU_FALL,
+                    points=[peak], epsabs=0, epsrel=1e-9, limit=200)
+    assert total == close(strike.charge(let), rel=1e-3)
+
+    times = np.arange(0, strike.STOP, 1e-12)
+    assert strike.integral(times, strike.current(times, let)) == close(strike.charge(let), rel=1e-2)
+
+
+def test_doubled_amplitude_fails_the_charge_check(monkeypatch):
+    single = strike.amplitude
+    monkeypatch.setattr(strike, "amplitude", lambda let: 2 * single(let))
+    times = np.arange(0, strike.STOP, 1e-12)
+    assert strike.integral(times, strike.current(times, 1.0)) != close(strike.charge(1.0), rel=1e-2)
+
+
+def test_current_shape():
+    times = np.arange(0, 1 * NS, 1e-13)
+    values = strike.current(times, 1.0)
+    assert np.all(values[times <= strike.STRIKE_AT] == 0)
+    assert np.all(values[times > strike.STRIKE_AT] > 0)
+
+    # peak at ln(tau_fall / tau_rise) tau_rise tau_fall / (tau_fall - tau_rise), 25.58 ps after the strike
+    assert (times[np.argmax(values)] - strike.STRIKE_AT) * 1e12 == pytest.approx(25.58, abs=0.1)
+
+
+def test_source_line_fields():
+    name, plus, minus, fields = exp_fields(strike.source_line("Istrike10", "s10_bp", "s10_y0", 4.0))
+    low, high, delay_rise, tau_rise, delay_fall, tau_fall = fields
+    assert (name, plus, minus) == ("Istrike10", "s10_bp", "s10_y0")
+    assert low == 0
+    assert high == close(strike.amplitude(4.0), rel=1e-6)
+    assert delay_rise == delay_fall == close(strike.STRIKE_AT, rel=1e-12)
+
+    # rise constant first, fall constant second
+    assert tau_rise == close(10e-12, rel=1e-12)
+    assert tau_fall == close(100e-12, rel=1e-12)
+
+
+def test_source_line_follows_current():
+    line = strike.source_line("Istrike2", "s2_bp", "s2_y0", 1.7, delay=0.5 * NS)
+    times = np.arange(0, 2 * NS, 1e-12)
+    expected = strike.current(times, 1.7, delay=0.5 * NS)
+    assert np.allclose(exp_waveform(times, exp_fields(line)[3]), expected, rtol=1e-5, atol=1e-12 * expected.max())
+
+
+def test_bench_strikes_out_of_bp(monkeypatch):
+    monkeypatch.setattr(strike, "island_figures", lambda size: (100.0, 40.0))
+    lets = {2: 1.0, 4: 2.0, 10: 4.0}
+    deck, _ = strike.deck_text(lets, "header.spice", "cells.spice", "INV_MB.spice", "strike.dat")
+    sources = [exp_fields(line) for line in deck.splitlines() if line.startswith("Istrike")]
+    assert len(sources) == 3
+
+    # ngspice drives a current source's current out of its plus node
+    for name, plus, minus, fields in sources:
+        size = int(name.removeprefix("Istrike"))
+        assert (plus, minus) == (f"s{size}_bp", f"s{size}_y0")
+        assert fields[1] == close(strike.amplitude(lets[size]), rel=1e-6)
+
+
+# waveform measures
+
+def test_crossings_on_a_triangle():
+    times = np.array([0, 2, 4, 6, 8]) * NS
+    values = [0, 1.0, 0, 1.0, 0]
+    found = strike.crossings(times, values, 0.25)
+    assert [sense for _, sense in found] == [1, -1, 1, -1]
+    assert [at / NS for at, _ in found] == close([0.5, 3.5, 4.5, 7.5])
+
+
+TRAPEZOID = (np.array([0, 1.0, 1.2, 2.0, 3.0, 3.8]) * NS, [0, 0, 1.2, 1.2, 1.2, 0])
+
+
+def test_crossings_on_a_trapezoid():
+    # rise 1 + 0.3 / 1.2 x 0.2 = 1.05 ns, fall 3 + 0.9 / 1.2 x 0.8 = 3.6 ns
+    found = strike.crossings(*TRAPEZOID, 0.3)
+    assert [sense for _, sense in found] == [1, -1]
+    assert [at / NS for at, _ in found] == close([1.05, 3.6])
+
+
+def test_pulse_width_of_a_trapezoid():
+    assert strike.pulse_width(*TRAPEZOID, 0.3) / NS == close(3.6 - 1.05, rel=1e-12)
+
+
+def test_pulse_width_from_the_first_rise():
+    # starts high, so the first crossing is a fall and is not a pulse
+    times = np.array([0, 1, 2, 3, 4]) * NS
+    values = [1.2, 0, 1.2, 1.2, 0]
+    assert strike.pulse_width(times, values, 0.6) / NS == close(3.5 - 1.5)
+
+
+def test_no_pulse_is_zero():
+    times = np.array([0, 1, 2]) * NS
+    assert strike.pulse_width(times, [0, 0.2, 0], 0.6) == 0.0
+
+
+def test_pulse_width_at_the_level():
+    times = np.array([0, 1, 2, 3]) * NS
+    level = 0.6
+    assert strike.pulse_width(times, [0, level - 1e-3, level - 1e-3, 0], level) == 0.0
+
+    # rise at 0.6 / 0.601 ns, fall at 2 + 0.001 / 0.601 ns
+    peak = level + 1e-3
+    width = strike.pulse_width(times, [0, peak, peak, 0], level)
+    assert width > 0
+    assert width / NS == close(2 - 0.599 / 0.601)
+
+
+def test_pulse_that_never_falls_fails():
+    times = np.array([0, 1, 2]) * NS
+    with pytest.raises(StrikeError, match="had not fallen"):
+        strike.pulse_width(times, [0, 1.2, 1.2], 0.6)
+
+
+@pytest.mark.parametrize("times, values", [
+    pytest.param([0, 1, 2], [0, 1], id="mismatched"),
+    pytest.param([0], [0], id="one_point"),
+    pytest.param([], [], id="empty"),
+    pytest.param([0, 2, 1, 3], [0, 1, 1, 0], id="backwards"),
+    pytest.param([0, 1, 2, 3], [0, float("nan"), 1, 0], id="nan_value"),
+    pytest.param([0, 1, 2, 3], [0, float("inf"), 1, 0], id="inf_value"),
+    pytest.param([0, 1, 2, float("nan")], [0, 1, 0, 0], id="nan_time"),
+])
+def test_bad_waveform_fails(times, values):
+    with pytest.raises(StrikeError):
+        strike.crossings(np.array(times, dtype=float) * NS, values, 0.5)
+    with pytest.raises(StrikeError):
+        strike.pulse_width(np.array(times, dtype=float) * NS, values, 0.5)
+
+
+# figures from per-LET results
+
+def test_above_is_strict():
+    assert strike.above(1.7) == [2, 4, 10, 60, 100]
+    assert strike.above(2.0) == [4, 10, 60, 100]
+    assert strike.above(100.0) == []
+    assert strike.above(strike.STUCK) == list(strike.GRID)
+    assert strike.above(strike.DEAF) == []
+
+
+def margins(by_let, sense=100.0):
+    out = {let: sense + by_let.get(let, 50.0) for let in strike.GRID}
+    return out, {let: sense for let in strike.GRID}
+
+
+@pytest.mark.parametrize("by_let", [{4: 5.0, 60: 20.0}, {4: 20.0, 60: 5.0}])
+def test_stretch_margin_takes_the_least(by_let):
+    assert strike.stretch_margin(*margins(by_let), 0.5) == 5.0
+
+
+def test_stretch_margin_below_threshold():
+    case = json.loads((CASES / "below_threshold.json").read_text())
+    out = {float(let): width for let, width in case["out_ps"].items()}
+    sense = {float(let): width for let, width in case["sense_ps"].items()}
+    assert out[1] - sense[1] < -100
+    assert strike.stretch_margin(out, sense, case["threshold"]) == close(8.0)
+
+
+@pytest.mark.parametrize("threshold", [100.0, strike.DEAF])
+def test_stretch_margin_none_above(threshold):
+    assert strike.stretch_margin(*margins({}), threshold) is None
+
+
+@pytest.mark.parametrize("widths", [
+    {1: 100, 2: 200, 4: 150, 10: 300, 60: 280, 100: 400},
+    {1: 100, 2: 200, 4: 180, 10: 300, 60: 250, 100: 400},
+])
+def test_width_drop_takes_the_largest(widths):
+    assert strike.width_drop(widths, 0.5) == 50
+
+
+def test_width_drop_growing_is_zero():
+    assert strike.width_drop({1: 100, 2: 200, 4: 250, 10: 300, 60: 350, 100: 400}, 0.5) == 0.0
+
+
+def test_width_drop_below_threshold():
+    case = json.loads((CASES / "below_threshold.json").read_text())
+    out = {float(let): width for let, width in case["out_ps"].items()}
+    assert out[1] - out[2] > 100
+    assert strike.width_drop(out, case["threshold"]) == 0.0
+
+
+@pytest.mark.parametrize("thresholds", [{2: 1.0, 4: 1.2, 10: 1.5}, {2: 1.0, 4: 1.25, 10: 1.5}])
+def test_threshold_rise_takes_the_least(thresholds):
+    assert strike.threshold_rise(thresholds) == close(20.0)
+
+
+def test_threshold_rise_can_be_negative():
+    assert strike.threshold_rise({2: 1.0, 4: 0.9, 10: 1.5}) == close(-10.0)
+
+
+@pytest.mark.parametrize("size", strike.SIZES)
+@pytest.mark.parametrize("value", [strike.STUCK, strike.DEAF])
+def test_threshold_rise_none_when_stuck_or_deaf(size, value):
+    thresholds = {2: 1.0, 4: 1.2, 10: 1.5}
+    thresholds[size] = value
+    assert strike.threshold_rise(thresholds) is None
+
+
+# bisection
+
+@pytest.mark.parametrize("passes_low, passes_high, result", [
+    (True, True, strike.STUCK), (True, False, strike.STUCK), (False, False, strike.DEAF)])
+def test_ends(passes_low, passes_high, result):
+    search = strike.Bisection()
+    search.ends(passes_low, passes_high)
+    assert search.finished
+    assert search.result == result
+    assert (strike.STUCK, strike.DEAF) == (0.0, 1000.0)
+
+
+def test_ends_open():
+    search = strike.Bisection()
+    search.ends(False, True)
+    assert not search.finished
+
+
+@pytest.mark.parametrize("threshold", [0.15, 1.0, 1.7, 60.0])
+def test_bisection_closes_on_the_threshold(threshold):
+    search = strike.Bisection()
+    search.ends(strike.LOWEST >= threshold, strike.HIGHEST >= threshold)
+    steps = 0
+    while not search.finished:
+        search.step(search.next_let() >= threshold)
+        steps += 1
+    assert steps == search.done_steps == 11
+
+    # 1000 ** (1 / 2048) is 1.00338
+    assert threshold <= search.result <= threshold * 1.0034
+
+
+# ammeter in series with M1
+
+M1_TAIL = "VDD sg13_lv_pmos ad=0.228p pd=1.58u as=0.408p ps=3.08u w=1.2u l=0.13u pre_layout=0"
+
+SET = """.subckt SLICE_SET_P S2_BP S10_Y0 S10_A0 S10_BP S10_SENSE VDD VSS
+X4 S10_Y0 S10_A0 VDD S10_BP sg13_lv_pmos ad=0.3808p pd=2.92u as=0.3808p ps=2.92u w=1.12u l=0.13u pre_layout=0
+{m1}
+X16 S10_SENSE S10_BP VDD VDD sg13_lv_pmos ad=0.408p pd=3.08u as=0.228p ps=1.58u w=1.2u l=0.13u pre_layout=0
+X20 VDD S2_BP S2_BP VDD sg13_lv_pmos ad=0.228p pd=1.58u as=0.408p ps=3.08u w=1.2u l=0.13u pre_layout=0
+Cw1 S10_BP VDD 1.1e-16
+.ends SLICE_SET_P
+"""
+
+
+@pytest.mark.parametrize("terminals, moved", [
+    ("VDD S10_BP S10_BP", "m1_supply_10 S10_BP S10_BP"),
+    ("S10_BP S10_BP VDD", "S10_BP S10_BP m1_supply_10"),
+])
+def test_ammeter_moves_the_supply_terminal(terminals, moved):
+    m1 = f"X15 {terminals} {M1_TAIL}"
+    before = SET.format(m1=m1).splitlines()
+    after = strike.with_ammeter(SET.format(m1=m1)).splitlines()
+    assert f"X15 {moved} {M1_TAIL}" in after
+    assert m1 not in after
+
+    sources = [line.split() for line in after if line.startswith("V")]
+    assert len(sources) == 1
+    name, first, second, value = sources[0]
+    assert {first, second} == {"VDD", "m1_supply_10"}
+    assert float(value) == 0
+
+    # nothing else changes
+    assert len(after) == len(before) + 1
+    assert [line for line in before if line != m1] == [line for line in after
+                                                       if not line.startswith(("X15 ", name))]
+
+
+@pytest.mark.parametrize("m1", [
+    pytest.param("", id="none"),
+    pytest.param(f"X15 VDD S10_BP S10_BP {M1_TAIL}\nX17 S10_BP S10_BP VDD {M1_TAIL}", id="two"),
+])
+def test_ammeter_needs_one_m1(m1):
+    with pytest.raises(StrikeError):
+        strike.with_ammeter(SET.format(m1=m1))
+
+
+# wrdata files
+
+def test_read_data():
+    scale, columns = strike.read_data(CASES / "wrdata_good.dat", ["v(s10_out)", "@istrike10[current]"])
+    assert scale.tolist() == [0.0, 1e-12, 2e-12]
+    assert set(columns) == {"v(s10_out)", "@istrike10[current]"}
+    assert columns["v(s10_out)"].tolist() == [1e-6, 2.5e-3, 0.6]
+    assert columns["@istrike10[current]"].tolist() == [0.0, -1.2e-5, -2.4e-5]
+
+
+@pytest.mark.filterwarnings("ignore:loadtxt")
+@pytest.mark.parametrize("name", ["missing.dat", "wrdata_garbled.dat", "wrdata_columns.dat", "wrdata_header_only.dat"])
+def test_bad_data_fails(name):
+    with pytest.raises(StrikeError):
+        strike.read_data(CASES / name, ["v(s10_out)", "@istrike10[current]"])
+
+
+# BP capacitance by hand
+
+def test_bp_capacitance_parts():
+    wiring, gates, junctions = strike.bp_capacitance_ff((CASES / "bp_netlist.spice").read_text(), 10)
+
+    # Cw1 and Cw2 only
+    assert wiring == close(0.085 + 0.070)
+
+    # M1 and M2 gates, 1.2 x 0.13 um each, about 13.03 fF/um2 for 2.65 nm of oxide
+    oxide_ff_per_um2 = hand.EPSILON_OXIDE / (hand.GATE_OXIDE_NM * 1e-9) * 1e3
+    assert gates == close(2 * oxide_ff_per_um2 * 1.2 * 0.13)
+    assert gates == close(4.065, rel=1e-3)
+
+    # both junctions of the PMOS in the island, and M1's source
+    assert junctions == close(hand.P_JUNCTION_FF_PER_UM2 * (0.3808 + 0.3808 + 0.408))
+
+
+def test_bp_capacitance_without_the_slice_fails():
+    with pytest.raises(StrikeError):
+        strike.bp_capacitance_ff((CASES / "bp_netlist.spice").read_text(), 2)
+
+
+def test_parameter_units():
+    assert strike.parameter("X1 a b c d sg13_lv_pmos ad=0.228p w=1.2u l=0.13u", "ad") == close(0.228e-12)
+    assert strike.parameter("X1 a b c d sg13_lv_pmos ad=0.228p w=1.2u l=0.13u", "w") == close(1.2e-6)
+    assert strike.parameter("c=8.5e-17", "c") == close(8.5e-17)
+
+
+@pytest.mark.parametrize("text", ["w=1.2x", "w=1.2meg", "l=0.13u"])
+def test_parameter_refuses(text):
+    with pytest.raises(StrikeError):
+        strike.parameter(text, "w")
+
+
+# hand figures for the threshold
+
+@pytest.mark.parametrize("current_ua", [20.0, 60.0, 250.0])
+def test_vsg_carries_the_current(current_ua):
+    width, vdd = 1.2, 1.2
+    vsg = hand.pmos_vsg_at(current_ua, width, vdd)
+    vth = hand.P_VTH - hand.P_DIBL * (vsg - hand.VDS_LOW)
+    reference = hand.P_VTH - hand.P_DIBL * (vdd - hand.VDS_LOW)
+    assert vth < vsg < vdd
+    carried = hand.P_IDSAT_UA_PER_UM * width * ((vsg - vth) / (vdd - reference)) ** hand.ALPHA
+    assert carried == close(current_ua)
+
+
+def test_vsg_rises_with_current():
+    assert hand.pmos_vsg_at(20.0, 1.2, 1.2) < hand.pmos_vsg_at(21.0, 1.2, 1.2) < hand.pmos_vsg_at(60.0, 1.2, 1.2)
+
+
+def test_vsg_limit():
+    # at VSG = VDD the device carries exactly its IDSAT, 215 uA/um x 1.2 um
+    assert hand.pmos_vsg_at(258.0 * 0.999, 1.2, 1.2) < 1.2
+    with pytest.raises(hand.HandError):
+        hand.pmos_vsg_at(258.0 * 1.001, 1.2, 1.2)
+
+
+@pytest.mark.parametrize("current_ua", [-5.0, float("nan")])
+def test_vsg_refuses_a_bad_current(current_ua):
+    with pytest.raises(hand.HandError):
+        hand.pmos_vsg_at(current_ua, 1.2, 1.2)
+
+
+WELL = {"cj": 60e-18, "mj": 0.25, "vj": 0.08, "cjsw": 90e-18, "mjsw": 0.5, "php": 0.15,
+        "corner_cjsw": 400e-18, "corner_mjsw": 1.0, "corner_php": 0.4, "corner_length": 14.4}
+
+
+def test_well_cap_by_hand():
+    # at 1.2 V the three parts divide by 16 ** 0.25, 9 ** 0.5 and 4 ** 1
+    area = 60e-18 * 50 / 2
+    side = 90e-18 * 30 / 3
+    corner = 400e-18 * 14.4 / 4
+    assert hand.well_cap_ff(50, 30, 1.2, WELL) == close((area + side + corner) * 1e15, rel=1e-12)
+    assert hand.well_cap_ff(50, 30, 1.2, WELL) == close(1.5 + 0.9 + 1.44, rel=1e-12)
+
+
+def test_read_models():
+    models = hand.read_models(CASES / "models.lib", ("doutcaparea_mod", "doutcapcorner_mod"))
+    assert models["doutcaparea_mod"] == close(
+        {"cj": 60e-18, "mj": 0.25, "vj": 0.08, "cjsw": 90e-18, "mjsw": 0.5, "php": 0.15}, rel=1e-12)
+    assert models["doutcapcorner_mod"] == close({"cjsw": 400e-18, "mjsw": 1.0, "php": 0.4}, rel=1e-12)
+
+    # the sidewall expressions at xds = 1
+    shifted = hand.read_models(CASES / "models.lib", ("doutcaparea_mod",), {"xds": 1.0})["doutcaparea_mod"]
+    assert (shifted["cjsw"], shifted["mjsw"], shifted["php"]) == close((120e-18, 0.4, 1.15), rel=1e-12)
+
+
+@pytest.mark.parametrize("name, wanted", [
+    ("models.lib", ("doutcaparea_mod", "nokit")),
+    ("models_unknown_name.lib", ("doutcaparea_mod",)),
+    ("missing.lib", ("doutcaparea_mod",)),
+])
+def test_bad_models_fail(name, wanted):
+    with pytest.raises(hand.HandError):
+        hand.read_models(CASES / name, wanted)
+
+
+# ngspice runs
+
+def tools_present():
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+
+
+def test_ngspice_syntax_error_fails(tmp_path):
+    tools_present()
+    deck = "syntax error case\nV1 in 0 1\nR1 in out 1k\nC1 out 0 1p xyz=\n.tran 10p 1n\n.control\nrun\n.endc\n.end\n"
+    with pytest.raises(StrikeError, match="broken: ngspice failed"):
+        strike.run_ngspice(deck, tmp_path / "broken", "broken")
+    assert "error" in (tmp_path / "broken" / "broken.log").read_text().lower()
+
+
+def fake_ngspice(monkeypatch, code, stdout, stderr=""):
+    monkeypatch.setattr(subprocess, "run", lambda *args, **options: subprocess.CompletedProcess(
+        args, code, stdout=stdout, stderr=stderr))
+
+
+def test_ngspice_crash_fails(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, -11, "\nCircuit: crash\n")
+    with pytest.raises(StrikeError, match="crash: ngspice failed"):
+        strike.run_ngspice("crash\n.end\n", tmp_path / "crash", "crash")
+
+
+def test_ngspice_ignored_line_fails(tmp_path, monkeypatch):
+    # what ngspice-45 prints for a resistor line without a value, with exit code 0
+    fake_ngspice(monkeypatch, 0, "\nCircuit: ignored line\n\nNo. of Data Rows : 108\n",
+                 "Warning: 'r3 out 0' is not a valid resistor instance line, ignored!\n")
+    deck = "ignored line\nV1 in 0 1\nR1 in out 1k\nR2 out 0 1k\nR3 out 0\n.tran 10p 1n\n.end\n"
+    with pytest.raises(StrikeError):
+        strike.run_ngspice(deck, tmp_path / "ignored", "ignored")
+
+
+def test_ngspice_without_pdk_root_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(StrikeError, match="PDK_ROOT"):
+        strike.run_ngspice("empty\n.end\n", tmp_path / "none", "none")
+
+
+def test_ngspice_rc(tmp_path):
+    tools_present()
+    deck = "\n".join([
+        "rc step",
+        "V1 in 0 PULSE(0 1 0.1n 1p 1p 10n 20n)",
+        "R1 in out 1k",
+        "C1 out 0 1p",
+        ".tran 5p 3n 0 5p",
+        ".control",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        "wrdata rc.dat v(out)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    folder = tmp_path / "rc"
+    log = strike.run_ngspice(deck, folder, "rc")
+    assert (folder / "rc.log").read_text() == log
+    assert (folder / "rc.sp").read_text() == deck
+    assert "set num_threads=1" in (folder / ".spiceinit").read_text()
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["rc"]
+
+    # a 1 ns time constant after the step
+    times, columns = strike.read_data(folder / "rc.dat", ["v(out)"])
+    assert times[-1] == close(3e-9)
+    expected = np.where(times > 0.1e-9, 1 - np.exp(-np.clip(times - 0.1e-9, 0, None) / 1e-9), 0.0)
+    assert np.max(np.abs(columns["v(out)"] - expected)) < 0.01
