@@ -33,16 +33,20 @@ First review
      - planted fault missed
      - Both ends run first. No crossing at LET 100 prints 1000 and a crossing at LET 0.1
        prints 0, against locked rows of 0.1 to 100
-     - not built yet: the planted fault "INV_MB's bulk strapped to VDD" failing the
-       threshold rows
+     - the strike bench prints 0 and 1000 for these cases (``strike.Bisection.ends``, with
+       tests in ``tests/test_strike.py``). The planted fault "INV_MB's bulk strapped to
+       VDD" cannot reach the threshold rows, because signoff refuses to extract a slice
+       whose BP is shorted to VDD. It is listed as a tool row on ``signoff/pending``, and
+       the bulk check of the extracted INV_MB (fault inv_mb_bulk_vdd_extracted) stands in
    * - 3
      - Below threshold OUT has no VDD/2 crossing, so ``.meas`` fails and the whole strike
        run is void
      - correct design fails
      - A width is 0 where OUT does not cross, those measures are in the bench's may_fail,
        and width_drop and stretch_margin use only the grid LETs above threshold
-     - not built yet: a strike bench case in tests/cases whose lowest grid LET is below
-       threshold
+     - ``tests/cases/strike/below_threshold.json`` in ``tests/test_strike.py``, and the
+       signoff run itself: SLICE4 and SLICE10 do not cross at LET 1 (width 0) and the rows
+       still pass
    * - 4
      - PSTR's first stage trips near 0.44 V, so SENSE measured at VDD/2 credits the
        stretcher with the input's own slope and a 1 ps margin passes a stretcher that does
@@ -50,8 +54,13 @@ First review
      - check cannot fail
      - SENSE is measured at PSTR's own switching voltage, from a DC sweep on the same
        netlist and corner
-     - not built yet: the planted fault "M4 and M5 widths exchanged" failing
-       stretch_margin, and a trip-point test on a plain inverter against its hand value
+     - the strike bench's DC sweep (0.444 V at tt, 0.470 V at ss) and the psbbics_p
+       bench. The planted fault "M4 and M5 widths exchanged" is not caught by
+       stretch_margin, which still reads 36 ps, because the fault raises the first stage's
+       switching voltage and SENSE is then measured where it is narrow. That miss is listed
+       on ``signoff/pending``, and the width-relation check catches the fault.
+       ``tests/test_trip_point.py`` holds the trip-point search to a hand value on INV_MB
+       (0.606 V simulated, 0.592 V by hand) and on PSTR's first stage (0.450 V, 0.486 V)
    * - 5
      - Under a layout fault signoff probes only nets labelled in the top cell, and the
        sensor output sits two levels down, so the fault shows as a crash
@@ -67,16 +76,18 @@ First review
      - headline figures wrong
      - The slice generator writes each island's area and perimeter, and the bench adds the
        kit's ddnwpsub diode from BP to VSS
-     - not built yet: a test that the bench diode matches SLICE10's drawn island. The
-       missing junction is already visible in ``build/extracted/INV_MB.spice``, where BP
-       has only wiring capacitance to VSS
+     - ``tests/test_slice.py`` (SLICE10's island against its hand rectangle), and the
+       strike bench, which reads the island figures that the slice generator writes. The
+       diode adds 16.9 fF of the 34.5 fF on SLICE10's BP in the hand estimate
    * - 7
      - From LET 4 the strike current exceeds what the struck NMOS sinks, the struck
        drain's junction to BP conducts and charge loops back into BP
      - figures misread
      - The bench reports y0_peak, bp_min and the charge through M1 at each LET and flags
        forward-biased LETs
-     - not built yet: one flagged LET against a hand estimate in the strike study
+     - the strike bench flags LET 4 and above on SLICE10 (strike_forward_biased_from), and
+       ``doc/strike_results.rst`` compares the charge through M1 at LET 60 with a hand
+       estimate
    * - 8
      - Kit cells reach up to 0.30 um past a side edge, so a 2.04 um side margin leaves
        1.74 um of PWell, under NW.b1
@@ -115,7 +126,8 @@ First review
      - CI fails on every landing
      - The budget is set for 2 cores from counted runs, and each planted fault is caught
        by the shortest run that sees it
-     - CI step times in ``doc/ci_times.rst``, measured with each landing
+     - ``doc/ci_times.rst``: one strike bench corner is 24 ngspice runs of one thread each,
+       and the whole CI time with the number of cores
 
 Second review
 -------------

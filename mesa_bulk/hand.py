@@ -215,3 +215,30 @@ def kit_well_model():
 
 # ddnwpsub gives its corner capacitance a fixed junction length of 14.4 um (pj=mf*14.4)
 CORNER_LENGTH_UM = 14.4
+
+
+def pmos_current_ua(width_um, vsg, vsd, vdd):
+    """Saturation current of a short PMOS, scaled from the process control figure."""
+    vth = P_VTH - P_DIBL * (vsd - VDS_LOW)
+    reference = P_VTH - P_DIBL * (vdd - VDS_LOW)
+    if vsg <= vth:
+        return 0.0
+    return P_IDSAT_UA_PER_UM * width_um * ((vsg - vth) / (vdd - reference)) ** ALPHA
+
+
+def inverter_trip_v(nmos_width_um, pmos_width_um, vdd):
+    """Input voltage at which both devices of an inverter carry the same current with the
+    output at VDD/2, both taken as saturated."""
+    low, high = 0.0, vdd
+    for _ in range(60):
+        middle = (low + high) / 2
+        try:
+            pull_down = nmos_current_ua(nmos_width_um, middle, vdd / 2, vdd, narrow=False)
+        except HandError:
+            pull_down = 0.0
+        pull_up = pmos_current_ua(pmos_width_um, vdd - middle, vdd / 2, vdd)
+        if pull_down < pull_up:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2

@@ -63,6 +63,10 @@ which puts the island's area and perimeter, the schematic, the Verilog model and
 | nwell_island | width, height, net |
 | guard_ring | type (ntap1, ptap1), left, bottom, right, top (the inner box), net, recognition |
 
+## Strike bench
+
+`signoff run` runs the strike bench (`python -m mesa_bulk.strike`) on the netlist of SLICE_SET_P that `signoff extract` writes, at tt and ss. Each run strikes all three slices at once, each at its own LET, with the paper's double-exponential current from BP into the first inverter's output. The results are in `doc/strike_results.rst`.
+
 ## Repository
 
 | Path | Contains |
