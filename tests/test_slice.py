@@ -158,7 +158,7 @@ def test_write_refuses_other_suffix(tmp_path, out):
 
 def test_largest_outline():
     canvas, _ = built(32)
-    assert slices.sites(32, SENSOR) == 2 * slice_end.sites(Rules()) + 16 * inv_mb.SITES + psbbics_p.SITES
+    assert slices.sites(32, SENSOR) == 2 * slice_end.sites(Rules()) + 16 * inv_mb.SITES + psbbics_p.sites()
     width = um(slices.sites(32, SENSOR) * SITE_WIDTH)
     assert canvas.width == width
     outline = [polygon.bbox() for polygon in layer_region(canvas, "prBoundary").each()]
