@@ -165,23 +165,25 @@ def input_pad(canvas, x, y, right_edge=True):
     return canvas.rect("Metal1", x - half, y - height // 2, x - half + width, y + height // 2)
 
 
+def frame(canvas, left, wide, narrow):
+    """What both kinds of stage start from: rules, rows, the wide device's columns and the
+    narrow device's shift against them."""
+    rules = canvas.rules
+    finger = wide.w / wide.ng
+    gap_wide, found = columns(left, finger, wide.l, wide.ng, rules)
+    gap_narrow, _ = columns(0, narrow.w, narrow.l, 1, rules)
+    return (rules, canvas.height, rules.Cnt_a // 2, um(NMOS_BOTTOM), um(PMOS_BOTTOM), finger, gap_wide, found,
+            gap_narrow - gap_wide, rules.Cnt_a + 2 * rules.Cnt_c, (um(GAP_TRACK[0]) + um(GAP_TRACK[1])) // 2)
+
+
 def wide_nmos(canvas, left, wide, narrow, with_via):
     """A stage whose wide NMOS sits below and narrow PMOS on its first gate line.
 
     The input contact sits left of the first gate between the rows, and the NMOS drains
     go up to a Metal2 track between the rows.
     """
-    rules = canvas.rules
-    height = canvas.height
-    half = rules.Cnt_a // 2
-    n_y, p_y = um(NMOS_BOTTOM), um(PMOS_BOTTOM)
-    finger = wide.w / wide.ng
+    rules, height, half, n_y, p_y, finger, gap_n, c, offset, bone, contact_y = frame(canvas, left, wide, narrow)
     n_top = n_y + um(finger)
-    gap_n, c = columns(left, finger, wide.l, wide.ng, rules)
-    gap_p, _ = columns(0, narrow.w, narrow.l, 1, rules)
-    offset = gap_p - gap_n
-    bone = rules.Cnt_a + 2 * rules.Cnt_c
-    contact_y = (um(GAP_TRACK[0]) + um(GAP_TRACK[1])) // 2
     poly_top = contact_y + half + rules.Cnt_d
 
     canvas.place("mos_strip", {"type": "sg13_lv_nmos", "w": finger, "l": wide.l, "nf": wide.ng, "bulk": "VSS",
@@ -228,17 +230,8 @@ def wide_pmos(canvas, left, wide, narrow, with_via):
     The input contact sits between the rows under the wide device's gate bar, and the
     PMOS drains go to a Metal2 track over the PMOS row.
     """
-    rules = canvas.rules
-    height = canvas.height
-    half = rules.Cnt_a // 2
-    n_y, p_y = um(NMOS_BOTTOM), um(PMOS_BOTTOM)
-    finger = wide.w / wide.ng
+    rules, height, half, n_y, p_y, finger, gap_p, c, offset, bone, contact_y = frame(canvas, left, wide, narrow)
     p_top = p_y + um(finger)
-    gap_p, c = columns(left, finger, wide.l, wide.ng, rules)
-    gap_n, _ = columns(0, narrow.w, narrow.l, 1, rules)
-    offset = gap_n - gap_p
-    bone = rules.Cnt_a + 2 * rules.Cnt_c
-    contact_y = (um(GAP_TRACK[0]) + um(GAP_TRACK[1])) // 2
 
     canvas.place("mos_strip", {"type": "sg13_lv_pmos", "w": finger, "l": wide.l, "nf": wide.ng, "bulk": "VDD",
                                "gate": "bottom"}, left, p_y)

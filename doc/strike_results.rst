@@ -1,0 +1,223 @@
+Strike results
+==============
+
+The strike bench (``python -m mesa_bulk.strike``) runs as the ``strike`` bench of
+``signoff run`` on the netlist of SLICE_SET_P that ``signoff extract`` writes, so every
+figure below is post-layout. All figures here come from one ``bash .ci/run`` on a clean
+clone of commit 2ba9b0b (8 cores), read from that run's
+``build/signoff/mesa_bulk/spec/values.csv`` and the bench's own logs. The paper's Spectre
+figures are given for comparison only and are never pass marks.
+
+Bench
+-----
+
+Each slice of SLICE_SET_P has its inverters chained, the first input held high and the
+last output loaded with one INV_MB. VDD is 1.2 V, VG 0.8 V and the temperature 27 C. The
+strike is the paper's double exponential (tau_rise 10 ps, tau_fall 100 ps, 21.735 fC per
+MeV cm2/mg), one EXP current source from BP into Y0, which is the drain of the off PMOS of
+the first inverter. Each slice also gets the kit's ddnwpsub diode from BP to VSS with the
+island's drawn area and perimeter, because Magic's extraction leaves that junction out.
+The largest time step is 1 ps and the run ends at 6 ns.
+
+One run strikes all three slices, each at its own LET, so a search step costs one run for
+all three. A corner takes 24 single-threaded ngspice runs of about 11 s each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs
+     - Purpose
+   * - 1
+     - DC sweep of each stretcher with SENSE forced, for its switching voltage
+   * - 2
+     - both ends, LET 0.1 and 100 (0 when OUT already passes at 0.1, 1000 when it never does)
+   * - 11
+     - bisection in log(LET), closing the bracket to 0.34 percent
+   * - 6
+     - the grid LETs 1, 2, 4, 10, 60 and 100, for widths, margins and the second measurements
+   * - 1
+     - each slice at its threshold divided by 1.02, which must stay quiet
+   * - 3
+     - each slice at 1.01, 1.03 and 1.1 times its threshold, for the margin just above it
+
+Threshold LET
+-------------
+
+.. list-table:: Least LET (MeV cm2/mg) at which OUT passes VDD/2
+   :header-rows: 1
+
+   * - Slice
+     - tt
+     - ss
+     - Paper (Spectre, Table 1)
+   * - SLICE2
+     - 0.961
+     - 0.896
+     - 1.0 for this sizing
+   * - SLICE4
+     - 1.111
+     - 1.046
+     -
+   * - SLICE10
+     - 1.563
+     - 1.491
+     -
+
+The threshold rises with the number of monitored inverters by at least 15.6 percent per step
+at tt (16.8 at ss). The paper's table gives a single threshold of 1.0 for this sizing, and its
+curves of threshold against the number of inverters are figures that the text copy does not
+hold.
+
+Output width
+------------
+
+.. list-table:: OUT width at VDD/2 (ps); 0 where OUT does not pass VDD/2
+   :header-rows: 1
+
+   * - LET
+     - SLICE2 tt
+     - SLICE4 tt
+     - SLICE10 tt
+     - SLICE2 ss
+     - SLICE4 ss
+     - SLICE10 ss
+   * - 1
+     - 381
+     - 0
+     - 0
+     - 878
+     - 0
+     - 0
+   * - 2
+     - 994
+     - 1010
+     - 992
+     - 1418
+     - 1439
+     - 1460
+   * - 4
+     - 1092
+     - 1119
+     - 1193
+     - 1519
+     - 1559
+     - 1663
+   * - 10
+     - 1189
+     - 1216
+     - 1295
+     - 1616
+     - 1658
+     - 1779
+   * - 60
+     - 1373
+     - 1402
+     - 1483
+     - 1800
+     - 1843
+     - 1969
+   * - 100
+     - 1427
+     - 1456
+     - 1539
+     - 1854
+     - 1898
+     - 2025
+
+The width never falls with LET (width_drop 0 at both corners). The paper reports a rise of
+620 to 800 ps over LET 1 to 100 for up to ten inverters, and up to 200 ps more at ss than at
+tt. Here SLICE10 rises by 547 ps from LET 2 (its first grid LET above threshold) to 100 at
+tt, and ss is about 420 to 500 ps wider than tt. Unlike the paper, our width still grows a little
+with the number of inverters above LET 4.
+
+Stretcher
+---------
+
+The stretcher's switching voltage, from the DC sweep on the same netlist, is 0.444 V at tt
+and 0.470 V at ss, so SENSE widths are taken there. Over the grid LETs above threshold the
+least margin of OUT width over SENSE width is 98.5 ps at tt and 454 ps at ss.
+
+Just above threshold the stretcher does not widen the pulse, because OUT only just reaches
+VDD/2 while SENSE is already well past the switching voltage:
+
+.. list-table:: OUT width less SENSE width (ps) just above each threshold
+   :header-rows: 1
+
+   * - LET / threshold
+     - SLICE2 tt
+     - SLICE4 tt
+     - SLICE10 tt
+     - SLICE2 ss
+     - SLICE4 ss
+     - SLICE10 ss
+   * - 1.01
+     - -68.8
+     - -61.3
+     - -29.2
+     - -49.7
+     - -25.9
+     - -0.3
+   * - 1.03
+     - 55.7
+     - 71.5
+     - 117.5
+     - 139.5
+     - 171.2
+     - 237.2
+   * - 1.1
+     - 246.1
+     - 269.1
+     - 321.3
+     - 415.8
+     - 455.2
+     - 551.4
+
+Widening therefore starts between 1.01 and 1.03 times the threshold (SLICE10 from LET 1.61
+at tt against a threshold of 1.56). The band below that misses the requirement that the
+stretcher widen every pulse above threshold. It stays on ``signoff/pending`` as the row
+strike_near_margin until the re-sizing for SG13G2 closes it.
+
+Second measurements
+-------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Compared with
+     - Result
+   * - charge of the source
+     - scipy's trapezoid integral of the current that ngspice reports through each source,
+       against Q; the closed form is held to Q in ``tests/test_strike.py``
+     - 0.0018 percent at both corners (limit 1 percent)
+   * - OUT and SENSE widths
+     - numpy on the raw waveform against ngspice's meas in the same run
+     - 0.0008 ps at most
+   * - threshold
+     - one run at each threshold divided by 1.02
+     - every slice stays below VDD/2
+   * - threshold of SLICE10
+     - first-order hand value: the charge that pulls BP down far enough for M1 to carry
+       the trip current
+     - 0.885 by hand against 1.563 (tt) and 1.491 (ss), within the factor of two
+   * - loop-back at LET 4
+     - hand value of the charge kept out of BP by the struck NMOS
+     - 70 fC by hand against 40 fC through M1 (tt)
+
+The hand threshold takes BP's capacitance as 34.5 fF: 6.6 fF of extracted wiring, 4.1 fF of
+M1 and M2 gate (TGOXPW 2.65 nm), 6.8 fF of the INV_MB and M1 junctions on BP (CJUNCTIONP
+0.85 fF/um2) and 16.9 fF of the well diode at 1.2 V (from ddnwpsub's own parameters). The
+trip current is 20.3 uA (the BBICS_P hand value), at which M1 needs 0.558 V of VSG
+(PMOS alpha-power law on the process specification's targets). That gives 19.2 fC, or
+LET 0.885. The real threshold is higher because M1 must carry more than the trip current
+for long enough to charge SENSE to the stretcher's switching voltage, which the first-order
+value leaves out.
+
+From LET 4 on, Y0 rises more than a junction drop above BP (2.0 V against 0.32 V at
+LET 100), so the struck drain's junction carries part of the strike back into BP. At LET 4
+the peak strike current is 0.67 mA against about 0.36 mA that the struck NMOS sinks (IDSN013
+for 0.74 um), and the hand estimate keeps 70 fC of the 87 fC out of BP. The charge through
+M1 is 40 fC. The difference is larger than the loop-back alone, because BP falls to 0.33 V,
+0.87 V below VDD, and the source junctions of the monitored PMOS then feed BP from VDD
+without passing M1. The sensed charge therefore saturates (49 fC at LET 10, 71 fC at
+LET 100) while the strike charge grows forty-fold.
