@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before design work started, by reviewers who read only the
-requirements and the plan and worked concrete cases through it. A second set of cases came
+Before design work started, reviewers who read only the requirements and the plan worked
+concrete cases through it. A second set of cases came
 later from reading the plan and the specification again. Each row below is a failing case
 that held for the plan, with its fix and the test or run that covers it. "Not built yet"
 means that the part is still on ``signoff/pending`` and its covering run comes with it.
@@ -60,7 +60,8 @@ First review
        switching voltage and SENSE is then measured where it is narrow. That miss is listed
        on ``signoff/pending``, and the width-relation check catches the fault.
        ``tests/test_trip_point.py`` holds the trip-point search to a hand value on INV_MB
-       (0.606 V simulated, 0.592 V by hand) and on PSTR's first stage (0.450 V, 0.486 V)
+       (0.606 V simulated, 0.592 V from the alpha-power estimate) and on PSTR's first stage
+       (0.450 V, 0.486 V)
    * - 5
      - Under a layout fault signoff probes only nets labelled in the top cell, and the
        sensor output sits two levels down, so the fault shows as a crash

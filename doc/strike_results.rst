@@ -199,10 +199,10 @@ Second measurements
    * - threshold of SLICE10
      - first-order hand value: the charge that pulls BP down far enough for M1 to carry
        the trip current
-     - 0.885 by hand against 1.563 (tt) and 1.491 (ss), within the factor of two
+     - 0.885 estimated against 1.563 (tt) and 1.491 (ss), within the factor of two
    * - loop-back at LET 4
      - hand value of the charge kept out of BP by the struck NMOS
-     - 70 fC by hand against 40 fC through M1 (tt)
+     - 70 fC estimated against 40 fC through M1 (tt)
 
 The hand threshold takes BP's capacitance as 34.5 fF: 6.6 fF of extracted wiring, 4.1 fF of
 M1 and M2 gate (TGOXPW 2.65 nm), 6.8 fF of the INV_MB and M1 junctions on BP (CJUNCTIONP

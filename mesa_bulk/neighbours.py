@@ -1,8 +1,4 @@
-"""Kit-neighbour test cell: SLICE10 with kit cells against both sides and above and below.
-
-Kit cells reach past their side edges with NWell, so this cell shows that a slice keeps
-NW.b1 to any of them. It is a test fixture, built from the kit's own GDS at run time.
-"""
+"""Kit-neighbour DRC fixture: SLICE10 among kit cells, built from the kit's GDS at run time."""
 
 import os
 from pathlib import Path

@@ -44,7 +44,7 @@ def sites(monitored, sensor):
     return 2 * end + (monitored // 2) * inv_mb.SITES + SENSORS[sensor][1].sites()
 
 
-def draw(canvas, monitored, sensor, prefix=""):
+def draw(canvas, monitored, sensor):
     """Draw one slice into a two-row canvas or view; returns its pin boxes and island point."""
     cell_name, sensor_module = SENSORS[sensor]
     columns = monitored // 2
@@ -99,14 +99,14 @@ def build(monitored, sensor="psbbics_p"):
     return canvas, found
 
 
-def label(canvas, pins, prefix=""):
+def label(canvas, pins):
     for net, entry in pins.items():
         if net == "stripes":
             for supply, shape in entry:
                 canvas.pin("Metal4", supply, shape)
         else:
             metal, shape = entry
-            canvas.pin(metal, prefix + net, shape)
+            canvas.pin(metal, net, shape)
 
 
 def island(canvas, point):

@@ -12,6 +12,9 @@ from pathlib import Path
 
 import numpy as np
 
+from .hand import HandError
+from .schematic import SchematicError
+
 ROOT = Path(__file__).resolve().parent.parent
 
 # strike: the paper's double exponential, Q = 1.035e-2 pC per um per MeV cm2/mg over l = 2.1 um
@@ -322,7 +325,7 @@ def parameter(text, key):
 
 
 def bp_capacitance_ff(netlist, size):
-    """BP's capacitance by hand: wiring, gates of M1 and M2, junctions on BP, and the well diode.
+    """First-order parts of BP's capacitance: wiring, gates of M1 and M2, junctions on BP, well diode.
 
     The junction and gate figures come from the process specification, so this is a first-order
     estimate that does not use the simulator's models.
@@ -417,7 +420,7 @@ class Bench:
         return times, columns, log
 
 
-def corner(bench, vdd, report=print):
+def corner(bench, vdd):
     """Every figure of one corner; returns them as a dict of name to value."""
     half = vdd / 2
     figures = {}
@@ -500,6 +503,7 @@ def corner(bench, vdd, report=print):
         figures["threshold_bracket_ok"] = 1.0 if quiet else 0.0
     else:
         figures["threshold_bracket_ok"] = 0.0
+
     # just above threshold, where OUT only just passes VDD/2
     near_margin = None
     widening = {}
@@ -550,7 +554,7 @@ def main(argv=None):
     try:
         bench = Bench(args.work, args.header, args.netlist, args.vdd, args.vg)
         figures = corner(bench, args.vdd)
-    except (StrikeError, OSError) as error:
+    except (StrikeError, HandError, SchematicError, OSError) as error:
         print(f"strike: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

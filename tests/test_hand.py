@@ -9,7 +9,7 @@ CASES = Path(__file__).resolve().parent / "cases" / "hand"
 
 
 def test_current_against_worked_example():
-    # worked by hand: (0.8 - 0.515) / (1.2 - 0.445) = 0.37748, to the power 1.3 is 0.28209
+    # worked example: (0.8 - 0.515) / (1.2 - 0.445) = 0.37748, to the power 1.3 is 0.28209
     value = hand.nmos_current_ua(0.15, 0.8, 0.6, 1.2)
     assert value == pytest.approx(480 * 0.15 * 0.28209, rel=1e-3)
 

@@ -357,7 +357,7 @@ def test_bad_data_fails(name):
         strike.read_data(CASES / name, ["v(s10_out)", "@istrike10[current]"])
 
 
-# BP capacitance by hand
+# BP capacitance, first-order parts
 
 def test_bp_capacitance_parts():
     wiring, gates, junctions = strike.bp_capacitance_ff((CASES / "bp_netlist.spice").read_text(), 10)
