@@ -155,18 +155,6 @@ class Canvas:
         half = self.rules.Vn_a // 2
         return self.rect("Via2", x - half, y - half, x + half, y + half)
 
-    def poly_contact(self, x, y, m1_box=None):
-        """Cont on GatPoly at (x, y), with the poly and Metal1 around it."""
-        rules = self.rules
-        half = rules.Cnt_a // 2
-        self.contact(x, y)
-        self.rect("GatPoly", x - half - rules.Cnt_d, y - half - rules.Cnt_d,
-                  x + half + rules.Cnt_d, y + half + rules.Cnt_d)
-        if m1_box is None:
-            wide = snap_up(rules.M1_area / (rules.Cnt_a + 2 * rules.M1_c1))
-            m1_box = db.Box(x - wide // 2, y - half - rules.M1_c1, x + wide - wide // 2, y + half + rules.M1_c1)
-        return self.rect("Metal1", m1_box.left, m1_box.bottom, m1_box.right, m1_box.top)
-
     def write(self, out_dir):
         out = Path(out_dir) / f"{self.name}.gds"
         out.parent.mkdir(parents=True, exist_ok=True)

@@ -5,9 +5,10 @@ import math
 from ..pcells.geometry import Rules, snap_up, um
 from ..tech import SITE_WIDTH
 from . import inv_mb
-from .common import Canvas, CellError
+from .common import RAIL_WIDTH, Canvas, CellError
 
 ISLAND_SITES = 2
+KIT_SIDE_OVERHANG = 0.30   # NWell of sg13g2_dlhq_1 and sg13g2_slgcp_1 past their side edges
 SUPPLY_WIDTH = 0.60        # Metal4 supply stripes
 SUPPLY_X = {"VSS": 0.30, "VDD": 1.50}
 STRAP_WIDTH = 0.30         # Metal2 strap that joins the rows' BP tracks
@@ -19,7 +20,7 @@ def separation_sites(rules):
     Kit cells reach 0.30 um past their side edges with NWell, so a kit neighbour needs
     NW.b1 plus that overhang. The same width serves against the sensor's VDD NWell.
     """
-    overhang = um(0.30)
+    overhang = um(KIT_SIDE_OVERHANG)
     return math.ceil((rules.NW_b1 + overhang) / um(SITE_WIDTH))
 
 
@@ -58,7 +59,7 @@ def draw(canvas, sensor_bp=None):
     ring_bottom = rules.pSD_c1
     canvas.rect("Activ", ring_x, ring_bottom, ring_x + tall, height - ring_bottom)
     canvas.rect("pSD", ring_x - rules.pSD_c1, 0, ring_x + tall + rules.pSD_c1, height)
-    rail_half = um(0.44) // 2
+    rail_half = um(RAIL_WIDTH) // 2
     clear = tall + rules.pSD_c1 + rules.Cnt_b
     for low, high in ((clear, row - rail_half - rules.M1_b),
                       (row + rail_half + rules.M1_b, height - clear)):
@@ -139,7 +140,7 @@ def stack(canvas, x, rail_y):
     rules = canvas.rules
     height = canvas.height
     via = rules.V1_a
-    rail_half = um(0.44) // 2
+    rail_half = um(RAIL_WIDTH) // 2
     tall = via + 2 * max(rules.V1_c, rules.Vn_c)
     tall = max(tall, rules.Mn_a)
     wide = max(via + 2 * rules.V1_c1, snap_up(rules.Mn_area / tall, 10))

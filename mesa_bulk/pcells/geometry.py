@@ -320,16 +320,6 @@ def draw_island(cell, rules, width, height, net):
     return shape
 
 
-def island_for(devices, rules):
-    """Least NWell box that encloses P+ boxes by NW.c (device boxes in database units)."""
-    region = db.Region()
-    for device in devices:
-        region.insert(device)
-    return region.bbox().enlarged(rules.NW_c, rules.NW_c)
-
-
-# guard rings
-
 def ring_band(rules):
     """Width of the ring's Activ, one contact with its enclosure."""
     return 2 * ((rules.Cnt_a + 2 * rules.Cnt_c) // 2)
