@@ -320,6 +320,8 @@ def draw_island(cell, rules, width, height, net):
     return shape
 
 
+# guard rings
+
 def ring_band(rules):
     """Width of the ring's Activ, one contact with its enclosure."""
     return 2 * ((rules.Cnt_a + 2 * rules.Cnt_c) // 2)
