@@ -5,22 +5,34 @@ CI must end within 60 minutes and is planned for 45 on 2 cores. Each ngspice run
 thread, and every search stops after a fixed count of runs. The strike bench is the largest
 part: 24 runs per corner, about 11 s each, for SLICE_SET_P at tt and ss.
 
-.. list-table:: ``bash .ci/run`` on a clean clone of commit 2ba9b0b, 8 cores
+.. list-table:: ``bash .ci/run`` on clean clones, 8 cores (commit 2ba9b0b) and 2 cores (commit 43a0d1b, under ``taskset -c 0,1``)
    :header-rows: 1
 
    * - Step
-     - Time
+     - 8 cores
+     - 2 cores
    * - build of every cell, slice and view (``make library``)
      - 1 s
-   * - ``signoff run``: drc, lvs, pex, lef, original, logic, rebuilt
-     - under 1 minute
-   * - ``signoff run``: spec, with both strike corners and the cell benches
+     - 2 s
+   * - ``signoff run``: drc, lvs, pex, lef, original, logic, rebuilt, spec (both strike corners
+       and the cell benches, which run alongside the layout checks)
      - 262 s
+     - 329 s
    * - ``signoff run``: the five planted faults
      - 562 s
+     - 504 s
    * - ``signoff run`` in all
      - 826 s
+     - 834 s
    * - pytest (406 tests)
      - 17 s
+     - 29 s
    * - ``make check`` in all
-     - 844 s (14 min 13 s for the whole of ``.ci/run``)
+     - 844 s
+     - 865 s
+   * - the whole of ``.ci/run``
+     - 14 min 13 s
+     - 14 min 33 s
+
+The 2-core run takes about as long as the 8-core one, because the strike bench's runs
+follow one another within a corner and the two corners already fit on two cores.
