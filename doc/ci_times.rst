@@ -5,7 +5,7 @@ CI must end within 60 minutes and is planned for 45 on 2 cores. Each ngspice run
 thread, and every search stops after a fixed count of runs. The strike bench is the largest
 part: 24 runs per corner, about 11 s each, for SLICE_SET_P at tt and ss.
 
-.. list-table:: ``bash .ci/run`` on clean clones, 8 cores (commit 2ba9b0b) and 2 cores (commit 43a0d1b, under ``taskset -c 0,1``)
+.. list-table:: ``bash .ci/run`` on clean clones, 8 cores (commit 2ba9b0b) and 2 cores (commit 95f58c0, under ``taskset -c 0,1``)
    :header-rows: 1
 
    * - Step
