@@ -34,5 +34,5 @@ part: 24 runs per corner, about 11 s each, for SLICE_SET_P at tt and ss.
      - 14 min 13 s
      - 14 min 33 s
 
-The 2-core run takes about as long as the 8-core one, because the strike bench's runs
-follow one another within a corner and the two corners already fit on two cores.
+The 2-core run takes about as long as the 8-core one. The strike bench's runs follow one
+another within a corner, so two corners keep two cores busy and more cores do not shorten it.
