@@ -8,7 +8,7 @@ import klayout.db as db
 from . import slice as slices
 from .cells.common import Canvas, CellError
 from .pcells.geometry import Rules, um
-from .tech import DBU, KIT, SITE_HEIGHT, SITE_WIDTH
+from .tech import KIT, SITE_HEIGHT, SITE_WIDTH
 
 NAME = "NEIGHBOURS_SLICE10"
 MONITORED = 10

@@ -1,6 +1,5 @@
 """Batch entry: klayout -zz -r mesa_bulk/run.py -rd cell=mos_strip -rd type=sg13_lv_pmos ..."""
 
-import os
 import sys
 from pathlib import Path
 

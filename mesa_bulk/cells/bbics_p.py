@@ -56,11 +56,8 @@ def draw(canvas):
     canvas.rect("GatPoly", c0 - half - rules.Cnt_d, bp_y - half - rules.Cnt_d,
                 c0 + half + rules.Cnt_f + rules.Cnt_d, bar_top)
     canvas.contact(c0, bp_y)
-    landing = rules.V1_a // 2
-    canvas.rect("Metal1", c0 - landing - rules.V1_c, bp_y - landing - rules.V1_c1,
-                c0 + landing + rules.V1_c, bp_y + landing + rules.V1_c1)
     canvas.rect("Metal1", c0 - half, bp_y, c0 + half, p_y + um(m1.w) // 2)
-    canvas.via1(c0, bp_y)
+    canvas.via1_on_column(c0, bp_y)
     bp_track = canvas.rect("Metal2", 0, bp_y - um(BP_TRACK) // 2, width, bp_y + um(BP_TRACK) // 2)
     canvas.pin("Metal2", "BP", bp_track)
 

@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 
 from ..pcells import make_pcell
-from ..pcells.geometry import ParameterError, Rules, box, snap_up, um
+from ..pcells.geometry import ParameterError, Rules, box, um
 from ..schematic import read_schematic
 from ..tech import DBU, SITE_HEIGHT, SITE_WIDTH
 
@@ -52,8 +52,6 @@ class Canvas:
         self.labels = True
         self.width = um(SITE_WIDTH) * sites
         self.height = um(SITE_HEIGHT) * rows
-        if self.width % um(SITE_WIDTH) or self.height % um(SITE_HEIGHT):
-            raise CellError(f"{name} is off the CoreSite grid")
         box(self.cell, self.layer("prBoundary"), 0, 0, self.width, self.height)
 
     def view(self, sites, rows=1, x=0, y=0, mirror=False, flip=False, labels=False):
@@ -150,6 +148,14 @@ class Canvas:
     def via3(self, x, y):
         half = self.rules.Vn_a // 2
         return self.rect("Via3", x - half, y - half, x + half, y + half)
+
+    def via1_on_column(self, x, y):
+        """Via1 on a vertical Metal1 column, with its landing: side enclosure in x, endcap in y."""
+        rules = self.rules
+        half = rules.V1_a // 2
+        self.rect("Metal1", x - half - rules.V1_c, y - half - rules.V1_c1, x + half + rules.V1_c,
+                  y + half + rules.V1_c1)
+        return self.via1(x, y)
 
     def via2(self, x, y):
         half = self.rules.Vn_a // 2

@@ -213,9 +213,7 @@ def wide_nmos(canvas, left, wide, narrow, with_via):
     via_low, via_high = contact_y - landing_tall // 2, contact_y + landing_tall // 2
     for drain in c[1::2]:
         canvas.rect("Metal1", drain - half, n_mid, drain + half, via_high)
-        canvas.rect("Metal1", drain - rules.V1_a // 2 - rules.V1_c, via_low, drain + rules.V1_a // 2 + rules.V1_c,
-                    via_high)
-        canvas.via1(drain, contact_y)
+        canvas.via1_on_column(drain, contact_y)
     p_drain = c[1] + offset
     canvas.rect("Metal1", c[1] - half, via_low, p_drain + half, channel + um(narrow.w) // 2)
     right = c[-1] + half + rules.Cnt_c
@@ -266,9 +264,7 @@ def wide_pmos(canvas, left, wide, narrow, with_via):
     canvas.rect("Metal1", n_source - half, 0, n_source + half, channel + um(narrow.w) // 2)
     track_mid = (um(ROW_TRACK[0]) + um(ROW_TRACK[1])) // 2
     for drain in c[1::2]:
-        canvas.rect("Metal1", drain - rules.V1_a // 2 - rules.V1_c, track_mid - landing_tall // 2,
-                    drain + rules.V1_a // 2 + rules.V1_c, track_mid + landing_tall // 2)
-        canvas.via1(drain, track_mid)
+        canvas.via1_on_column(drain, track_mid)
     n_drain = c[-1] + offset
     canvas.rect("Metal1", c[-1] - half, channel + um(narrow.w) // 2, n_drain + half, p_mid)
     right = max(c[-1], n_drain) + half + rules.Cnt_c

@@ -84,10 +84,7 @@ def draw(canvas, sensor_bp=None):
         strip(canvas, tie_centre, low, high)
     for low, high in tracks:
         middle = (low + high) // 2
-        landing = rules.V1_a // 2
-        canvas.rect("Metal1", tie_centre - landing - rules.V1_c, middle - landing - rules.V1_c1,
-                    tie_centre + landing + rules.V1_c, middle + landing + rules.V1_c1)
-        canvas.via1(tie_centre, middle)
+        canvas.via1_on_column(tie_centre, middle)
         canvas.rect("Metal2", tie_centre - um(STRAP_WIDTH) // 2, low, width, high)
 
     # BP strap joining the rows, and down to the sensor's track where asked

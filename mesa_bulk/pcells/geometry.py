@@ -122,7 +122,6 @@ def draw_mos(cell, rules, type_name, w, l, nf, bulk, gate="top", extend=0.0, con
         sd_low = snap(width / 2 - pad_width / 2)
         sd_high = sd_low + pad_width
     gap = max(rules.Cnt_f, rules.Gat_d + rules.Cnt_c) if bone else rules.Cnt_f
-    end = rules.Cnt_c + rules.Cnt_a + gap
     pitch = rules.Cnt_a + 2 * gap + length
 
     columns = []
