@@ -9,7 +9,7 @@ CELLS :=
 all: install library
 
 install:
-	$(PYTHON) -m pip install --quiet --no-build-isolation -e '.[test]'
+	$(PYTHON) -m pip install --quiet -e '.[test]'
 
 library:
 	$(PYTHON) -m mesa_bulk build $(CELLS)
