@@ -112,9 +112,15 @@ def above(threshold, grid=GRID):
     return [let for let in grid if let > threshold]
 
 
-def stretch_margin(out_widths, sense_widths, threshold, grid=GRID):
-    """Least OUT width less SENSE width over the grid LETs above threshold, or None."""
-    lets = above(threshold, grid)
+def margin_lets(threshold, grid=GRID, near=NEAR):
+    """LETs at which a slice's stretch margin is taken: the grid above threshold, then the near ones."""
+    if threshold in (STUCK, DEAF):
+        return above(threshold, grid)
+    return above(threshold, grid) + [threshold * factor for factor in near]
+
+
+def stretch_margin(out_widths, sense_widths, lets):
+    """Least OUT width less SENSE width over the given LETs, or None when there are none."""
     if not lets:
         return None
     return min(out_widths[let] - sense_widths[let] for let in lets)
@@ -222,7 +228,7 @@ def slice_nets(size):
 def deck_text(lets, header, netlist, inv_mb, data_file, sizes=SIZES, stop=STOP, levels=None):
     """One transient run that strikes every slice at its own LET.
 
-    With levels (a dict of size to (OUT level, SENSE level)) the run also measures each
+    With levels (a dict of size to a list of (tag, net, level)) the run also measures each
     slice's crossings with ngspice's meas, for the second width measurement.
     """
     lines = ["strike on SLICE_SET_P", f".include {header}", f".include {netlist}", f".include {inv_mb}",
@@ -246,10 +252,10 @@ def deck_text(lets, header, netlist, inv_mb, data_file, sizes=SIZES, stop=STOP, 
                     f"@istrike{size}[current]"]
     vectors.append("v.xset.vm1s10#branch")
     lines += [f".tran {STEP:.0e} {stop:.3e} 0 {STEP:.0e}", ".control", f"save {' '.join(vectors)}", "run"]
-    for size, (out_level, sense_level) in (levels or {}).items():
-        for net, level, tag in ((f"s{size}_out", out_level, "out"), (f"s{size}_sense", sense_level, "sense")):
-            lines.append(f"meas tran {tag}_rise_{size} when v({net})={level:.6f} rise=1")
-            lines.append(f"meas tran {tag}_fall_{size} when v({net})={level:.6f} fall=1")
+    for size, measures in (levels or {}).items():
+        for tag, net, level in measures:
+            lines.append(f"meas tran {tag}_rise_{size} when v(s{size}_{net})={level:.6f} rise=1")
+            lines.append(f"meas tran {tag}_fall_{size} when v(s{size}_{net})={level:.6f} fall=1")
     lines += ["set wr_singlescale", "set wr_vecnames", "option numdgt=9",
               f"wrdata {data_file} {' '.join(vectors)}", ".endc", ".end"]
     return "\n".join(lines) + "\n", vectors
@@ -372,6 +378,24 @@ def hand_threshold(netlist, size, vdd, vg):
                  "bp_cap_ff": total, "swing_v": swing, "trip_ua": trip}
 
 
+def pulse_levels(half, switching):
+    """What each strike run measures per slice: OUT and SENSE at VDD/2, SENSE at the switching voltage."""
+    return [("out", "out", half), ("sense", "sense", half), ("sense_sw", "sense", switching)]
+
+
+def slice_widths(times, columns, log, size, levels):
+    """Widths of one slice by numpy, and the largest difference from ngspice's meas in ps."""
+    widths = {}
+    error = 0.0
+    for tag, net, level in levels:
+        width = pulse_width(times, columns[f"v(s{size}_{net})"], level)
+        rise, fall = measured(log, f"{tag}_rise", size), measured(log, f"{tag}_fall", size)
+        other = fall - rise if rise is not None and fall is not None and fall > rise else 0.0
+        error = max(error, abs(other - width) * 1e12)
+        widths[tag] = width
+    return widths, error
+
+
 def measured(log, tag, size):
     """A crossing time that ngspice's meas printed, or None where it found none."""
     match = re.search(rf"^{tag}_{size}\s*=\s*([-+0-9.eE]+)", log, re.M)
@@ -448,24 +472,22 @@ def corner(bench, vdd):
     for size, value in thresholds.items():
         figures[f"threshold_let_n{size}"] = value
 
-    # grid: widths, margins and the second measurements
-    out_widths = {size: {} for size in bench.sizes}
-    sense_widths = {size: {} for size in bench.sizes}
+    # grid: widths and the second measurements
+    widths = {size: {} for size in bench.sizes}
     meas_error = 0.0
     charge_error = 0.0
     flagged = []
-    levels = {size: (half, switching[size]) for size in bench.sizes}
+    levels = {size: pulse_levels(half, switching[size]) for size in bench.sizes}
     for let in GRID:
         times, columns, log = bench.strike({size: let for size in bench.sizes}, f"grid_{let:g}", levels)
         for size in bench.sizes:
-            out = pulse_width(times, columns[f"v(s{size}_out)"], half)
-            sense = pulse_width(times, columns[f"v(s{size}_sense)"], switching[size])
-            out_widths[size][let], sense_widths[size][let] = out, sense
-            figures[f"width_let{let:g}_n{size}_ps"] = out * 1e12
-            for tag, width in (("out", out), ("sense", sense)):
-                rise, fall = measured(log, f"{tag}_rise", size), measured(log, f"{tag}_fall", size)
-                other = fall - rise if rise is not None and fall is not None and fall > rise else 0.0
-                meas_error = max(meas_error, abs(other - width) * 1e12)
+            found, error = slice_widths(times, columns, log, size, levels[size])
+            widths[size][let] = found
+            meas_error = max(meas_error, error)
+            figures[f"width_let{let:g}_n{size}_ps"] = found["out"] * 1e12
+            figures[f"sense_width_let{let:g}_n{size}_ps"] = found["sense"] * 1e12
+            figures[f"sense_width_sw_let{let:g}_n{size}_ps"] = found["sense_sw"] * 1e12
+
             # ngspice reports a current source's current as positive from its plus node through
             # the source to its minus node, which is out of BP here
             simulated = integral(times, columns[f"@istrike{size}[current]"])
@@ -480,19 +502,6 @@ def corner(bench, vdd):
             flagged.append(let)
     figures["forward_biased_lets"] = len(flagged)
     figures["first_forward_biased_let"] = min(flagged) if flagged else 0.0
-    figures["width_meas_error_ps"] = meas_error
-    figures["charge_error_pct"] = charge_error
-
-    # required behaviour
-    margins = [stretch_margin({let: out_widths[size][let] * 1e12 for let in GRID},
-                              {let: sense_widths[size][let] * 1e12 for let in GRID}, thresholds[size])
-               for size in bench.sizes]
-    margins = [margin for margin in margins if margin is not None]
-    figures["stretch_margin_ps"] = min(margins) if margins else -1000.0
-    figures["width_drop_ps"] = max(width_drop({let: out_widths[size][let] * 1e12 for let in GRID}, thresholds[size])
-                                   for size in bench.sizes)
-    rise = threshold_rise(thresholds, bench.sizes)
-    figures["threshold_rise_pct"] = rise if rise is not None else -100.0
 
     # threshold bracket: just under each threshold must stay quiet
     found = {size: value for size, value in thresholds.items() if value not in (STUCK, DEAF)}
@@ -505,26 +514,41 @@ def corner(bench, vdd):
         figures["threshold_bracket_ok"] = 0.0
 
     # just above threshold, where OUT only just passes VDD/2
-    near_margin = None
-    widening = {}
     for factor in NEAR:
         if not found:
             break
         lets = {size: found.get(size, 1.0) * factor for size in bench.sizes}
-        times, columns, _ = bench.strike(lets, f"near_{factor:g}")
+        times, columns, log = bench.strike(lets, f"near_{factor:g}", levels)
         for size in found:
-            out = pulse_width(times, columns[f"v(s{size}_out)"], half)
-            sense = pulse_width(times, columns[f"v(s{size}_sense)"], switching[size])
-            margin = (out - sense) * 1e12
-            figures[f"near_margin_x{factor:g}_n{size}_ps"] = margin
-            near_margin = margin if near_margin is None else min(near_margin, margin)
-            if margin >= 1 and size not in widening:
-                widening[size] = lets[size]
-    figures["near_threshold_margin_ps"] = near_margin if near_margin is not None else -1000.0
+            near, error = slice_widths(times, columns, log, size, levels[size])
+            widths[size][lets[size]] = near
+            meas_error = max(meas_error, error)
+            figures[f"near_margin_x{factor:g}_n{size}_ps"] = (near["out"] - near["sense"]) * 1e12
+            figures[f"near_margin_sw_x{factor:g}_n{size}_ps"] = (near["out"] - near["sense_sw"]) * 1e12
+    figures["width_meas_error_ps"] = meas_error
+    figures["charge_error_pct"] = charge_error
+
+    # required behaviour, with SENSE at VDD/2; the margin at the switching voltage is reported
+    least = {"sense": [], "sense_sw": []}
+    for size in bench.sizes:
+        lets = margin_lets(thresholds[size])
+        out = {let: widths[size][let]["out"] * 1e12 for let in lets}
+        for tag in least:
+            margin = stretch_margin(out, {let: widths[size][let][tag] * 1e12 for let in lets}, lets)
+            if margin is not None:
+                least[tag].append(margin)
+    figures["stretch_margin_ps"] = min(least["sense"]) if len(least["sense"]) == len(bench.sizes) else -1000.0
+    figures["switching_margin_ps"] = (min(least["sense_sw"]) if len(least["sense_sw"]) == len(bench.sizes)
+                                      else -1000.0)
+    figures["width_drop_ps"] = max(width_drop({let: widths[size][let]["out"] * 1e12 for let in GRID},
+                                              thresholds[size]) for size in bench.sizes)
+    rise = threshold_rise(thresholds, bench.sizes)
+    figures["threshold_rise_pct"] = rise if rise is not None else -100.0
+
+    # least tested LET from which the stretcher widens the pulse as measured at its switching voltage
     for size in found:
-        candidates = [widening[size]] if size in widening else []
-        candidates += [let for let in above(thresholds[size])
-                       if (out_widths[size][let] - sense_widths[size][let]) * 1e12 >= 1]
+        candidates = [let for let in margin_lets(thresholds[size])
+                      if (widths[size][let]["out"] - widths[size][let]["sense_sw"]) * 1e12 >= 1]
         figures[f"widening_from_let_n{size}"] = min(candidates) if candidates else DEAF
 
     # first-order hand threshold of the largest slice
@@ -540,6 +564,27 @@ def corner(bench, vdd):
     return figures
 
 
+def single_let(bench, vdd, let):
+    """OUT and SENSE widths at VDD/2 from one run that strikes every slice at one LET."""
+    half = vdd / 2
+    levels = {size: pulse_levels(half, half)[:2] for size in bench.sizes}
+    times, columns, log = bench.strike({size: let for size in bench.sizes}, f"let_{let:g}", levels)
+    figures = {}
+    margins = []
+    meas_error = 0.0
+    for size in bench.sizes:
+        widths, error = slice_widths(times, columns, log, size, levels[size])
+        margin = (widths["out"] - widths["sense"]) * 1e12
+        figures[f"out_width_n{size}_ps"] = widths["out"] * 1e12
+        figures[f"sense_width_n{size}_ps"] = widths["sense"] * 1e12
+        figures[f"margin_n{size}_ps"] = margin
+        margins.append(margin)
+        meas_error = max(meas_error, error)
+    figures["least_margin_ps"] = min(margins)
+    figures["width_meas_error_ps"] = meas_error
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m mesa_bulk.strike")
     parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR"))
@@ -547,13 +592,16 @@ def main(argv=None):
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     parser.add_argument("--vg", type=float, default=float(os.environ.get("SIGNOFF_VG", "nan")))
+    parser.add_argument("--let", type=float, help="one run at this LET, widths and margins at VDD/2 only")
     args = parser.parse_args(argv)
     if not args.work or not args.header or not args.netlist or math.isnan(args.vdd) or math.isnan(args.vg):
         print("strike: give --work, --header, --netlist, --vdd and --vg, or run it from signoff", file=sys.stderr)
         return 2
     try:
+        if args.let is not None and not LOWEST <= args.let <= HIGHEST:
+            raise StrikeError(f"--let must lie between {LOWEST:g} and {HIGHEST:g}, not {args.let:g}")
         bench = Bench(args.work, args.header, args.netlist, args.vdd, args.vg)
-        figures = corner(bench, args.vdd)
+        figures = corner(bench, args.vdd) if args.let is None else single_let(bench, args.vdd, args.let)
     except (StrikeError, HandError, SchematicError, OSError) as error:
         print(f"strike: {error}", file=sys.stderr)
         return 1

@@ -210,7 +210,7 @@ def margins(by_let, sense=100.0):
 
 @pytest.mark.parametrize("by_let", [{4: 5.0, 60: 20.0}, {4: 20.0, 60: 5.0}])
 def test_stretch_margin_takes_the_least(by_let):
-    assert strike.stretch_margin(*margins(by_let), 0.5) == 5.0
+    assert strike.stretch_margin(*margins(by_let), strike.above(0.5)) == 5.0
 
 
 def test_stretch_margin_below_threshold():
@@ -218,12 +218,33 @@ def test_stretch_margin_below_threshold():
     out = {float(let): width for let, width in case["out_ps"].items()}
     sense = {float(let): width for let, width in case["sense_ps"].items()}
     assert out[1] - sense[1] < -100
-    assert strike.stretch_margin(out, sense, case["threshold"]) == close(8.0)
+    assert strike.stretch_margin(out, sense, strike.above(case["threshold"])) == close(8.0)
 
 
-@pytest.mark.parametrize("threshold", [100.0, strike.DEAF])
-def test_stretch_margin_none_above(threshold):
-    assert strike.stretch_margin(*margins({}), threshold) is None
+def test_stretch_margin_none_without_lets():
+    assert strike.stretch_margin(*margins({}), []) is None
+
+
+def test_margin_lets_take_the_grid_above_and_the_near_multiples():
+    assert strike.margin_lets(1.5) == close([2, 4, 10, 60, 100, 1.515, 1.545, 1.65])
+    assert strike.margin_lets(2.0) == close([4, 10, 60, 100, 2.02, 2.06, 2.2])
+    assert strike.margin_lets(99.5) == close([100, 100.495, 102.485, 109.45])
+
+
+def test_margin_lets_of_a_stuck_or_deaf_slice():
+    # a stuck slice has no threshold to multiply, and a deaf one has nothing above it
+    assert strike.margin_lets(strike.STUCK) == list(strike.GRID)
+    assert strike.margin_lets(strike.DEAF) == []
+
+
+@pytest.mark.parametrize("near", [{1.01: -30.0, 1.1: 40.0}, {1.01: 40.0, 1.1: -30.0}])
+def test_stretch_margin_includes_the_near_lets(near):
+    lets = strike.margin_lets(1.5)
+    sense = {let: 500.0 for let in lets}
+    out = {let: 700.0 for let in lets}
+    for factor, margin in near.items():
+        out[1.5 * factor] = 500.0 + margin
+    assert strike.stretch_margin(out, sense, lets) == close(-30.0)
 
 
 @pytest.mark.parametrize("widths", [
@@ -525,3 +546,92 @@ def test_ngspice_rc(tmp_path):
     assert times[-1] == close(3e-9)
     expected = np.where(times > 0.1e-9, 1 - np.exp(-np.clip(times - 0.1e-9, 0, None) / 1e-9), 0.0)
     assert np.max(np.abs(columns["v(out)"] - expected)) < 0.01
+
+
+# one run at one LET
+
+def trapezoid(start_ns, width_ns, level=0.6):
+    """A 1.2 V pulse whose crossings of level lie width_ns apart, from start_ns."""
+    edge = 0.2 * level / 1.2
+    times = np.array([0, start_ns - edge, start_ns - edge + 0.2, start_ns + width_ns - edge,
+                      start_ns + width_ns - edge + 0.2, 8]) * NS
+    return times, np.array([0, 0, 1.2, 1.2, 0, 0])
+
+
+class FakeBench:
+    """Stands in for Bench: every slice gets an OUT and a SENSE pulse of given widths (ns)."""
+
+    sizes = strike.SIZES
+
+    def __init__(self, out_ns, sense_ns, meas_shift_ns=0.0):
+        self.out_ns, self.sense_ns, self.meas_shift_ns = out_ns, sense_ns, meas_shift_ns
+        self.calls = []
+
+    def strike(self, lets, name, levels=None):
+        self.calls.append((dict(lets), name, levels))
+        times = np.linspace(0, 8, 8001) * NS
+        columns, log = {}, []
+        for size in self.sizes:
+            for net, width, start in (("out", self.out_ns[size], 1.5), ("sense", self.sense_ns[size], 1.0)):
+                points, values = trapezoid(start, width)
+                columns[f"v(s{size}_{net})"] = np.interp(times, points, values)
+                for tag, wanted, level in levels[size]:
+                    if wanted == net:
+                        log.append(f"{tag}_rise_{size} = {start * NS:.9e}")
+                        log.append(f"{tag}_fall_{size} = {(start + width + self.meas_shift_ns) * NS:.9e}")
+        return times, columns, "\n".join(log)
+
+
+@pytest.mark.parametrize("sense_ns", [{2: 0.5, 4: 0.4, 10: 0.4}, {2: 0.4, 4: 0.4, 10: 0.5}])
+def test_single_let_takes_the_least_margin(sense_ns):
+    bench = FakeBench({2: 0.9, 4: 0.9, 10: 0.9}, sense_ns)
+    figures = strike.single_let(bench, 1.2, 10.0)
+    assert figures["least_margin_ps"] == pytest.approx(400.0, abs=0.01)
+    assert max(figures[f"margin_n{size}_ps"] for size in strike.SIZES) == pytest.approx(500.0, abs=0.01)
+    assert figures["width_meas_error_ps"] < 0.01
+
+    # one run, every slice at the LET, both nets at VDD/2
+    assert len(bench.calls) == 1
+    lets, _, levels = bench.calls[0]
+    assert lets == {size: 10.0 for size in strike.SIZES}
+    assert all(level == 0.6 for size in strike.SIZES for _, _, level in levels[size])
+
+
+def test_single_let_narrower_out_is_negative():
+    bench = FakeBench({2: 0.9, 4: 0.9, 10: 0.75}, {2: 0.8, 4: 0.8, 10: 0.8})
+    figures = strike.single_let(bench, 1.2, 10.0)
+    assert figures["margin_n10_ps"] == pytest.approx(-50.0, abs=0.01)
+    assert figures["least_margin_ps"] == pytest.approx(-50.0, abs=0.01)
+
+
+def test_single_let_meas_disagreement_shows():
+    bench = FakeBench({2: 0.9, 4: 0.9, 10: 0.9}, {2: 0.5, 4: 0.5, 10: 0.5}, meas_shift_ns=0.005)
+    assert strike.single_let(bench, 1.2, 10.0)["width_meas_error_ps"] == pytest.approx(5.0, abs=0.01)
+
+
+def test_slice_widths_at_two_levels():
+    # SENSE at VDD/2 and at a lower switching voltage, from the same trapezoid
+    times, values = trapezoid(1.0, 0.5)
+    columns = {"v(s10_sense)": np.interp(np.linspace(0, 8, 8001) * NS, times, values)}
+    widths, _ = strike.slice_widths(np.linspace(0, 8, 8001) * NS, columns, "", 10,
+                                    [("sense", "sense", 0.6), ("sense_sw", "sense", 0.3)])
+    assert widths["sense"] / NS == pytest.approx(0.5, abs=1e-4)
+
+    # 0.3 V lies a quarter of the 0.2 ns edge below 0.6 V on each side
+    assert widths["sense_sw"] / NS == pytest.approx(0.5 + 2 * 0.05, abs=1e-4)
+
+
+@pytest.mark.parametrize("let", ["0.099", "100.1", "nan"])
+def test_let_out_of_range_is_refused(let, capsys):
+    assert strike.main(["--work", "w", "--header", "h", "--netlist", "n", "--vdd", "1.2", "--vg", "0.8",
+                        "--let", let]) == 1
+    assert "--let must lie between 0.1 and 100" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("let", ["0.1", "100"])
+def test_let_at_the_range_ends_is_taken(let, tmp_path, capsys):
+    # taken, then refused only because the netlist is missing
+    assert strike.main(["--work", str(tmp_path), "--header", "h", "--netlist", str(tmp_path / "none.spice"),
+                        "--vdd", "1.2", "--vg", "0.8", "--let", let]) == 1
+    error = capsys.readouterr().err
+    assert "--let" not in error and "none.spice" in error
