@@ -35,9 +35,10 @@ First review
        prints 0, against locked rows of 0.1 to 100
      - the strike bench prints 0 and 1000 for these cases (``strike.Bisection.ends``, with
        tests in ``tests/test_strike.py``). The planted fault "INV_MB's bulk strapped to
-       VDD" cannot reach the threshold rows, because signoff refuses to extract a slice
-       whose BP is shorted to VDD. It is listed as a tool row on ``signoff/pending``, and
-       the bulk check of the extracted INV_MB (fault inv_mb_bulk_vdd_extracted) stands in
+       VDD" never reaches a strike run, because the short between BP and VDD fails LVS of
+       every slice first. It is declared against lvs of SLICE10_PSBBICS_P and reported as
+       caught there ("the ports BP and VDD are shorted"), with the bulk check of the
+       extracted INV_MB (fault inv_mb_bulk_vdd_extracted) beside it. See row 14
    * - 3
      - Below threshold OUT has no VDD/2 crossing, so ``.meas`` fails and the whole strike
        run is void
@@ -52,16 +53,15 @@ First review
        stretcher with the input's own slope and a 1 ps margin passes a stretcher that does
        not stretch
      - check cannot fail
-     - SENSE is measured at PSTR's own switching voltage, from a DC sweep on the same
-       netlist and corner
-     - the strike bench's DC sweep (0.444 V at tt, 0.470 V at ss) and the psbbics_p
-       bench. The planted fault "M4 and M5 widths exchanged" is not caught by
-       stretch_margin, which still reads 36 ps, because the fault raises the first stage's
-       switching voltage and SENSE is then measured where it is narrow. That miss is listed
-       on ``signoff/pending``, and the width-relation check catches the fault.
-       ``tests/test_trip_point.py`` holds the trip-point search to a hand value on INV_MB
-       (0.606 V simulated, 0.592 V from the alpha-power estimate) and on PSTR's first stage
-       (0.450 V, 0.486 V)
+     - SENSE was measured at PSTR's own switching voltage, from a DC sweep on the same
+       netlist and corner. Row 13 showed that this fix made the requirement unmeetable and
+       let the M4/M5 exchange pass, so the locked row now takes both widths at VDD/2, and
+       the switching-voltage widths are reported only
+     - the strike bench's DC sweep (0.444 V at tt, 0.470 V at ss) and its reported rows
+       strike_switching_margin and strike_sense_sw_let*. ``tests/test_trip_point.py``
+       holds the trip-point search to a hand value on INV_MB (0.606 V simulated, 0.592 V
+       from the alpha-power estimate) and on PSTR's first stage (0.450 V, 0.486 V). The
+       planted fault is covered under row 13
    * - 5
      - Under a layout fault signoff probes only nets labelled in the top cell, and the
        sensor output sits two levels down, so the fault shows as a crash
@@ -87,7 +87,7 @@ First review
      - The bench reports y0_peak, bp_min and the charge through M1 at each LET and flags
        forward-biased LETs
      - the strike bench flags LET 4 and above on SLICE10 (strike_forward_biased_from), and
-       ``doc/strike_results.rst`` compares the charge through M1 at LET 60 with a hand
+       ``doc/strike_results.rst`` compares the charge through M1 at LET 4 with a hand
        estimate
    * - 8
      - Kit cells reach up to 0.30 um past a side edge, so a 2.04 um side margin leaves
@@ -181,6 +181,56 @@ row on ``signoff/pending`` whose reason states the rule that the part must meet.
        SENSE is clearly wider. The stretch row samples only LET 1, 2, 4, 10, 60 and 100, so
        the negative margin there is never reported
      - requirement missed unseen
-     - The margin is also measured at 1.01, 1.03 and 1.1 times each threshold. The LET
-       where widening begins is found, and any band below it stays on the pending list
-     - not built yet: pending row ``strike:stretch_near_threshold``
+     - The margin is also measured at 1.01, 1.03 and 1.1 times each threshold, inside the
+       locked stretch_margin row
+     - the locked row stretch_margin at tt and ss, which takes those three points with the
+       grid LETs. With both widths at VDD/2 (row 13) the least margin is 197.5 ps at tt and
+       321.6 ps at ss, at 1.01 times SLICE2's threshold
+
+After the first cells landed
+----------------------------
+
+The landed library was set up again from a clean clone, its strike figures were simulated a
+second time with independent decks, and the plan was read again. The rows keep the numbers
+of that review. Its later findings come with the parts that they concern.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - With SENSE at PSTR's switching voltage, OUT is narrower than SENSE at 1.01 times
+       every threshold (-69 ps on SLICE2 at tt), because OUT's width falls to zero at
+       threshold while SENSE has already spent a finite time above 0.44 V. The same measure
+       let the M4/M5 exchange pass, because the exchange raises the switching voltage
+     - requirement unmeetable, planted fault missed
+     - stretch_margin takes OUT and SENSE both at VDD/2, over the grid LETs above threshold
+       and at 1.01, 1.03 and 1.1 times it. The switching-voltage widths are reported rows.
+       A one-run bench at LET 10 (row stretch_margin_let10) carries the M4/M5 fault
+     - the locked row stretch_margin, met at 197.5 ps (tt) and 321.6 ps (ss), and the
+       planted fault pstr_m4_m5_swap, caught by spec:stretch_margin_let10 (-48.4 ps at tt
+       against 485.3 ps for the correct stretcher on SLICE10). The width-relation check
+       (fault pstr_m4_m5_swap_relations) catches it as well
+   * - 14
+     - The bulk-strap fault was declared against spec:threshold_let_n10, but the short
+       between BP and VDD fails LVS of SLICE2, SLICE4, SLICE10 and SLICE_SET_P, so no
+       strike run starts and the fault was listed as a tool limit
+     - planted fault declared against the wrong check
+     - The fault is declared against lvs of SLICE10_PSBBICS_P, and the bulk check of the
+       extracted INV_MB stays beside it
+     - the planted faults inv_mb_bulk_vdd (caught by lvs:SLICE10_PSBBICS_P, "the ports BP
+       and VDD are shorted") and inv_mb_bulk_vdd_extracted (caught by ``python -m
+       mesa_bulk.bulk``)
+   * - 15
+     - On a fresh machine with an empty HOME, ``make`` ran pip with --no-build-isolation
+       and stopped at "invalid command 'bdist_wheel'". CI did not see it, because it
+       installed the package itself and ``make check`` does not call ``make``
+     - a new user cannot start
+     - ``make`` installs with pip's build isolation, and .ci/run runs exactly ``make`` and
+       ``make check`` with an empty HOME after checking the tools
+     - ``bash .ci/run`` on a clean clone, with the times in ``doc/ci_times.rst``

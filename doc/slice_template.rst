@@ -59,7 +59,9 @@ All positions are in um from the slice's lower left corner.
        edge, stacked down to the rails
      - a block's power grid reaches them above the Metal2 and Metal3 tracks
    * - Island
-     - NWell from 1.59 to 5.97 in y, from the inner edge of one SLICE_END to the other
+     - NWell from 1.59 to 5.97 in y. In x it starts 2.40 from the slice's left edge and
+       ends 2.40 short of the sensor, so it reaches 0.96 (two sites) into each SLICE_END,
+       where the BP tie column sits
      - INV_MB's PMOS enclosed by NW.c, and 0.31 (NW.d) clear of its NMOS
    * - Side separation
      - 2.40 (five sites) of PWell from the island to the slice's left edge and to the sensor

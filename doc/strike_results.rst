@@ -3,10 +3,11 @@ Strike results
 
 The strike bench (``python -m mesa_bulk.strike``) runs as the ``strike`` bench of
 ``signoff run`` on the netlist of SLICE_SET_P that ``signoff extract`` writes, so every
-figure below is post-layout. All figures here come from one ``bash .ci/run`` on a clean
-clone of commit 2ba9b0b (8 cores), read from that run's
-``build/signoff/mesa_bulk/spec/values.csv`` and the bench's own logs. The paper's Spectre
-figures are given for comparison only and are never pass marks.
+figure below is post-layout. All figures here come from one ``signoff run`` on a clean
+clone of commit ae4dc4a (8 cores), read from that run's
+``build/signoff/mesa_bulk/spec/values.csv`` and the figures that the bench printed to its
+``command.log`` at each corner. The paper's Spectre figures are given for comparison only
+and are never pass marks.
 
 Bench
 -----
@@ -39,6 +40,10 @@ all three. A corner takes 24 single-threaded ngspice runs of about 11 s each:
      - each slice at its threshold divided by 1.02, which must stay quiet
    * - 3
      - each slice at 1.01, 1.03 and 1.1 times its threshold, for the margin just above it
+
+A second bench, ``strike_let10`` (``python -m mesa_bulk.strike --let 10``), is one run with
+every slice at LET 10. It gives the stretch margin at VDD/2 of each slice on its own, so that
+the planted M4/M5 exchange is judged on one run instead of the whole search.
 
 Threshold LET
 -------------
@@ -133,14 +138,99 @@ with the number of inverters above LET 4.
 Stretcher
 ---------
 
+The stretch margin is OUT's width less SENSE's width, both taken at VDD/2, which is the
+paper's own comparison of the sensor with and without the stretcher. A SENSE pulse that
+never reaches VDD/2 has width 0. The locked row takes the least margin over the grid LETs
+above each slice's threshold and at 1.01, 1.03 and 1.1 times that threshold, and it must be
+at least 1 ps. It is 197.5 ps at tt and 321.6 ps at ss, both at 1.01 times SLICE2's
+threshold.
+
+.. list-table:: OUT width less SENSE width, both at VDD/2 (ps), just above each threshold
+   :header-rows: 1
+
+   * - LET / threshold
+     - SLICE2 tt
+     - SLICE4 tt
+     - SLICE10 tt
+     - SLICE2 ss
+     - SLICE4 ss
+     - SLICE10 ss
+   * - 1.01
+     - 197.5
+     - 225.3
+     - 313.7
+     - 321.6
+     - 379.0
+     - 490.0
+   * - 1.03
+     - 337.7
+     - 371.5
+     - 468.8
+     - 532.7
+     - 591.6
+     - 734.1
+   * - 1.1
+     - 553.9
+     - 607.1
+     - 730.2
+     - 641.9
+     - 717.6
+     - 931.8
+
+.. list-table:: SENSE width at VDD/2 and at the switching voltage (ps), SLICE10, with OUT at VDD/2
+   :header-rows: 1
+
+   * - LET
+     - OUT tt
+     - SENSE tt
+     - SENSE at 0.444 V, tt
+     - OUT ss
+     - SENSE ss
+     - SENSE at 0.470 V, ss
+   * - 2
+     - 992
+     - 487
+     - 653
+     - 1460
+     - 710
+     - 890
+   * - 4
+     - 1193
+     - 708
+     - 835
+     - 1663
+     - 931
+     - 1084
+   * - 10
+     - 1295
+     - 810
+     - 936
+     - 1779
+     - 1046
+     - 1197
+   * - 60
+     - 1483
+     - 998
+     - 1125
+     - 1969
+     - 1236
+     - 1386
+   * - 100
+     - 1539
+     - 1054
+     - 1180
+     - 2025
+     - 1292
+     - 1443
+
 The stretcher's switching voltage, from the DC sweep on the same netlist, is 0.444 V at tt
-and 0.470 V at ss, so SENSE widths are taken there. Over the grid LETs above threshold the
-least margin of OUT width over SENSE width is 98.5 ps at tt and 454 ps at ss.
+and 0.470 V at ss. SENSE measured there is 125 to 180 ps wider than at VDD/2, and that
+measure is kept as a reported figure (rows strike_switching_margin and
+strike_sense_sw_let*). Taken that way, the stretcher shortens the pulse just above
+threshold, because OUT only just reaches VDD/2 while SENSE has already spent a few hundred
+picoseconds above the low switching point:
 
-Just above threshold the stretcher does not widen the pulse, because OUT only just reaches
-VDD/2 while SENSE is already well past the switching voltage:
-
-.. list-table:: OUT width less SENSE width (ps) just above each threshold
+.. list-table:: OUT width at VDD/2 less SENSE width at the switching voltage (ps), reported only
    :header-rows: 1
 
    * - LET / threshold
@@ -172,10 +262,42 @@ VDD/2 while SENSE is already well past the switching voltage:
      - 455.2
      - 551.4
 
-Widening therefore starts between 1.01 and 1.03 times the threshold (SLICE10 from LET 1.61
-at tt against a threshold of 1.56). The band below that misses the requirement that the
-stretcher widen every pulse above threshold. It stays on ``signoff/pending`` as the row
-strike_near_margin until the re-sizing for SG13G2 closes it.
+Measured that way, widening starts between 1.01 and 1.03 times the threshold (SLICE10 from
+LET 1.61 at tt against a threshold of 1.56, row strike_widening_n10). The first plan used
+this measure for the required behaviour, which no sizing of a two-inverter stretcher can
+meet just above threshold, and under which the planted M4/M5 exchange passed.
+
+The one-run bench at LET 10 gives these margins at VDD/2, with the correct stretcher and with
+the planted M4/M5 exchange (the fault's own run in the same ``signoff run``, and one run of
+``signoff sim ... strike_let10`` on a patched copy for the per-slice values):
+
+.. list-table:: OUT width less SENSE width at VDD/2, LET 10 (ps)
+   :header-rows: 1
+
+   * - Slice
+     - correct tt
+     - correct ss
+     - M4/M5 exchanged tt
+     - M4/M5 exchanged ss
+   * - SLICE2
+     - 438.3
+     - 656.4
+     - -24.5
+     - 33.5
+   * - SLICE4
+     - 449.5
+     - 674.6
+     - -30.8
+     - 29.7
+   * - SLICE10
+     - 485.3
+     - 732.7
+     - -48.4
+     - 19.9
+
+The row stretch_margin_let10 (at least 1 ps) catches the exchange at tt. At ss the exchanged
+stretcher still widens the pulse by some 20 to 34 ps at LET 10, so that corner alone would
+not catch it there.
 
 Second measurements
 -------------------
@@ -190,9 +312,10 @@ Second measurements
      - scipy's trapezoid integral of the current that ngspice reports through each source,
        against Q; the closed form is held to Q in ``tests/test_strike.py``
      - 0.0018 percent at both corners (limit 1 percent)
-   * - OUT and SENSE widths
-     - numpy on the raw waveform against ngspice's meas in the same run
-     - 0.0008 ps at most
+   * - OUT width and SENSE width at VDD/2 and at the switching voltage
+     - numpy on the raw waveform against ngspice's meas in the same run, in every grid and
+       near run
+     - 0.0009 ps at most
    * - threshold
      - one run at each threshold divided by 1.02
      - every slice stays below VDD/2

@@ -16,7 +16,7 @@ The sensor follows the PS-BBICS journal paper (M. Andjelkovic et al., "PS-BBICS:
 | SLICEn_PSBBICS_P | n monitored INV_MB and one PSBBICS_P (n = 2, 4, 10 shipped) | A0..An-1 Y0..Yn-1 BP VG SENSE OUT VDD VSS | see doc/slice_template.rst | drawn, quiet-switching bench |
 | SLICE_SET_P | SLICE2, SLICE4 and SLICE10 abutted | S2_..., S4_..., S10_... VDD VSS | 57.12 x 7.56 um | drawn, quiet-switching bench |
 
-Everything else in the plan (the strike study, the latch, the routed block and the N sensors) is listed in `signoff/pending` until it is built. The design notes are in `doc/`.
+Everything else in the plan (the views and characteriser, the latch, the routed block, the re-sizing and the N sensors) is listed in `signoff/pending` until it is built. The design notes are in `doc/`.
 
 ## Tools
 
@@ -36,7 +36,7 @@ make          # installs the package and builds every cell's GDS and LEF into bu
 make check    # rebuilds from source, runs signoff run whole, runs pytest, prints signoff/pending
 ```
 
-`make check` is the test command, and `.ci/run` calls it with an empty HOME after installing what it uses.
+`make` runs pip on the project, which fetches setuptools for the build and the Python packages that the library and its tests import (klayout, numpy, scipy, pytest) from PyPI. `make check` is the test command. `.ci/run` checks that the tools above are on the machine and then runs exactly these two commands with an empty HOME.
 
 ## PCells
 
@@ -65,13 +65,13 @@ which puts the island's area and perimeter, the schematic, the Verilog model and
 
 ## Strike bench
 
-`signoff run` runs the strike bench (`python -m mesa_bulk.strike`) on the netlist of SLICE_SET_P that `signoff extract` writes, at tt and ss. Each run strikes all three slices at once, each at its own LET, with the paper's double-exponential current from BP into the first inverter's output. The results are in `doc/strike_results.rst`.
+`signoff run` runs the strike bench (`python -m mesa_bulk.strike`) on the netlist of SLICE_SET_P that `signoff extract` writes, at tt and ss. Each run strikes all three slices at once, each at its own LET, with the paper's double-exponential current from BP into the first inverter's output. A second bench (`python -m mesa_bulk.strike --let 10`) takes the stretch margin of every slice from a single run at LET 10, which is the run that the planted M4/M5 exchange is judged on. The results are in `doc/strike_results.rst`.
 
 ## Repository
 
 | Path | Contains |
 |---|---|
-| mesa_bulk/ | the package: tech.py, pcells/, cells/ (one layout generator per cell), slice.py, neighbours.py, lef.py, schematic.py, relations.py, hand.py, run.py |
+| mesa_bulk/ | the package: tech.py, pcells/, cells/ (one layout generator per cell), slice.py, neighbours.py, lef.py, schematic.py, relations.py, hand.py, strike.py (the strike bench), bulk.py (bulk check of an extracted INV_MB), run.py |
 | benches/ | SPICE testbenches of the cells with no logic function |
 | schematics/ | hand-written SPICE subcircuits, the source of every device size |
 | lef/, verilog/ | committed views; `signoff` holds the LEF and the slices' generated views equal to a fresh build |
