@@ -14,7 +14,8 @@ island, while both outer edges carry VSS like an even row pair of a kit block.
 
 ``python -m mesa_bulk slice --monitored 10 --sensor psbbics_p --out build/slice10.gds``
 writes one slice: the layout, ``slice10.island.json`` with the island's drawn area and
-perimeter, and the schematic, Verilog and LEF beside it. The schematic is written from the
+perimeter, and ``slice10.spice``, ``slice10.v`` and ``slice10.lef`` beside it, each named
+after the layout and holding the cell SLICE10_PSBBICS_P. The schematic is written from the
 template below and never from the layout. n must be even and lie between 2 and 32. The
 library ships SLICE2, SLICE4 and SLICE10 with PSBBICS_P, and SLICE_SET_P, in which the
 three are abutted in that order with their ports prefixed S2\_, S4\_ and S10\_.

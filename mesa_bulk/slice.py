@@ -1,6 +1,7 @@
 """Slice generator: n monitored INV_MB around one BP island, watched by one sensor."""
 
 import json
+import os
 from pathlib import Path
 
 import klayout.db as db
@@ -143,53 +144,93 @@ def verilog_text(monitored, sensor):
     return "\n".join(body) + "\n"
 
 
+def gds_path(out, option):
+    """out as a path, refused unless it names a .gds file."""
+    if out is None or not str(out).strip():
+        raise SliceError(f"{option} must name a .gds file")
+    out = Path(out)
+    if out.suffix.lower() != ".gds":
+        raise SliceError(f"{option} must name a .gds file, not {out}")
+    return out
+
+
+def view_paths(out, schematic_dir=None, verilog_dir=None, lef_dir=None):
+    """Where write() puts each view: under the stem of out, beside it unless a folder is given."""
+    def place(folder, suffix):
+        return Path(folder) / f"{out.stem}{suffix}" if folder else out.with_suffix(suffix)
+
+    return {"gds": out, "island": out.with_suffix(".island.json"), "spice": place(schematic_dir, ".spice"),
+            "verilog": place(verilog_dir, ".v"), "lef": place(lef_dir, ".lef")}
+
+
+def check_writable(paths):
+    """Refuse any path that cannot be written, before anything is made."""
+    for path in paths:
+        if path.is_dir():
+            raise SliceError(f"cannot write {path}: it is a folder")
+        if path.exists() and not (path.is_file() and os.access(path, os.W_OK)):
+            raise SliceError(f"cannot write {path}: it is not a writable file")
+        folder = path.parent
+        while not folder.exists() and folder != folder.parent:
+            folder = folder.parent
+        if not folder.is_dir():
+            raise SliceError(f"cannot write {path}: {folder} is not a folder")
+        if not os.access(folder, os.W_OK | os.X_OK):
+            raise SliceError(f"cannot write {path}: {folder} is not writable")
+
+
+def write_files(steps):
+    """Run each (path, writer) step; returns the paths.
+
+    When a step fails, the files and folders made so far are removed again, so that a
+    failed command leaves nothing behind.
+    """
+    folders = {folder for path, _ in steps for folder in [path.parent, *path.parent.parents]
+               if not folder.exists()}
+    written = []
+    try:
+        for path, writer in steps:
+            fresh = False
+            path.parent.mkdir(parents=True, exist_ok=True)
+            fresh = not path.exists()
+            writer(path)
+            written.append(path)
+    except Exception as error:
+        for done in written + ([path] if fresh else []):
+            done.unlink(missing_ok=True)
+        for folder in sorted(folders, key=lambda folder: len(folder.parts), reverse=True):
+            if folder.is_dir() and not any(folder.iterdir()):
+                folder.rmdir()
+        if isinstance(error, OSError) or type(error) is RuntimeError:
+            raise SliceError(f"cannot write {path}: {error}") from None
+        raise
+    return written
+
+
 def write(monitored, sensor, out, schematic_dir=None, verilog_dir=None, lef_dir=None):
     """Write the slice's GDS, island figures, schematic, Verilog and LEF; returns the paths."""
     from .lef import write_lef
 
     check(monitored, sensor)
-    out = Path(out)
-    if out.suffix != ".gds":
-        raise SliceError(f"--out must name a .gds file, not {out}")
-    try:
-        out.parent.mkdir(parents=True, exist_ok=True)
-    except OSError as error:
-        raise SliceError(f"cannot write {out}: {error}") from None
-    if not out.parent.is_dir() or not _writable(out.parent):
-        raise SliceError(f"cannot write {out}: its folder is not writable")
-    if out.exists() and not out.is_file():
-        raise SliceError(f"cannot write {out}: it is a folder")
+    paths = view_paths(gds_path(out, "--out"), schematic_dir, verilog_dir, lef_dir)
+    check_writable(paths.values())
+
+    # the kit is read here, so that a bad PDK_ROOT stops us before any folder is made
     canvas, found = build(monitored, sensor)
     name = canvas.name
-    layout_path = out
     canvas.layout.cleanup()
-    options = db.SaveLayoutOptions()
-    options.write_context_info = False
-    canvas.layout.write(str(layout_path), options)
-    written = [layout_path]
-
     figures = dict(island(canvas, found["island_point"]), cell=name, monitored=monitored)
-    island_path = layout_path.with_suffix(".island.json")
-    island_path.write_text(json.dumps(figures, indent=1) + "\n")
-    written.append(island_path)
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.write_context_info = False
 
-    schematic_dir = Path(schematic_dir) if schematic_dir else layout_path.parent
-    schematic_dir.mkdir(parents=True, exist_ok=True)
-    schematic_path = schematic_dir / f"{name}.spice"
-    schematic_path.write_text(schematic_text(monitored, sensor))
-    written.append(schematic_path)
-
-    verilog_dir = Path(verilog_dir) if verilog_dir else layout_path.parent
-    verilog_dir.mkdir(parents=True, exist_ok=True)
-    verilog_path = verilog_dir / f"{name}.v"
-    verilog_path.write_text(verilog_text(monitored, sensor))
-    written.append(verilog_path)
-
-    lef_dir = Path(lef_dir) if lef_dir else layout_path.parent
-    lef_path = lef_dir / f"{name}.lef"
-    write_lef(layout_path, name, pin_table(monitored), lef_path)
-    written.append(lef_path)
-    return written
+    return write_files([
+        (paths["gds"], lambda path: canvas.layout.write(str(path), options)),
+        (paths["island"], lambda path: path.write_text(json.dumps(figures, indent=1) + "\n")),
+        (paths["spice"], lambda path: path.write_text(schematic_text(monitored, sensor))),
+        (paths["verilog"], lambda path: path.write_text(verilog_text(monitored, sensor))),
+        (paths["lef"], lambda path: write_lef(paths["gds"], name, pin_table(monitored), path)),
+    ])
 
 
 def pin_table(monitored):
@@ -198,16 +239,6 @@ def pin_table(monitored):
     table.update({"BP": "INOUT", "VG": "INPUT", "SENSE": "OUTPUT", "OUT": "OUTPUT",
                   "VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND")})
     return table
-
-
-def _writable(folder):
-    probe = folder / ".mesa_bulk_probe"
-    try:
-        probe.write_text("")
-        probe.unlink()
-        return True
-    except OSError:
-        return False
 
 
 SET_NAME = "SLICE_SET_P"

@@ -99,6 +99,64 @@ def test_coerced_strings():
     assert (region(cell, "Activ") & region(cell, "GatPoly")).area() == 2 * 1200 * 130
 
 
+# values past each parameter's type
+
+TAP = {"type": "ptap1", "length": 1.0}
+
+
+@pytest.mark.parametrize("name, values, message", [
+    ("mos_strip", dict(NMOS, nf="2.5"), "nf must be a whole number"),
+    ("mos_strip", dict(NMOS, nf="two"), "nf must be a whole number"),
+    ("mos_strip", dict(NMOS, nf=2.0), "nf must be a whole number"),
+    ("mos_strip", dict(NMOS, w="nan"), "w must be a number in um"),
+    ("mos_strip", dict(NMOS, w="1e400"), "w must be a number in um"),
+    ("mos_strip", dict(NMOS, w="1_0"), "w must be a number in um"),
+    ("mos_strip", dict(NMOS, grow="abc"), "grow must be away, both or gate"),
+    ("mos_strip", dict(NMOS, gate="left"), "gate must be top or bottom"),
+    ("mos_strip", dict(NMOS, contact="maybe"), "contact must be true or false"),
+    ("mos_strip", dict(NMOS, contact=1), "contact must be true or false"),
+    ("mos_strip", dict(NMOS, extend="-0.005"), "extend must be a length of at least 0"),
+    ("mos_strip", dict(NMOS, extend="0.0025"), "extend must lie on the 5 nm grid"),
+    ("mos_strip", dict(NMOS, bulk=3), "bulk must be a name"),
+    ("mos_strip", dict(NMOS, wdith="5"), "mos_strip has no parameter wdith; its parameters are type, w,"),
+    ("tap_strip", dict(TAP, well="garbage"), "well must be true or false"),
+    ("tap_strip", dict(TAP, recognition="yes"), "recognition must be true or false"),
+    ("tap_strip", dict(TAP, pitch="garbage"), "pitch must be a number in um"),
+    ("tap_strip", dict(TAP, height="-0.01"), "height must be a length of at least 0"),
+    ("tap_strip", dict(TAP, height="0.505"), "height must lie on the 10 nm grid"),
+    ("nwell_island", {"width": "wide"}, "width must be a number in um"),
+    ("guard_ring", {"recognition": "garbage"}, "recognition must be true or false"),
+])
+def test_kind_refused(name, values, message):
+    layout = new_layout()
+    with pytest.raises(ParameterError, match=message):
+        make_pcell(layout, name, values)
+    assert layout.cells() == 0
+
+
+@pytest.mark.parametrize("name, values", [
+    ("mos_strip", dict(NMOS, nf="2")),
+    ("mos_strip", dict(NMOS, nf=" 2 ")),
+    ("mos_strip", dict(NMOS, w="1.2e0")),
+    ("mos_strip", dict(NMOS, w="1")),
+    ("mos_strip", dict(NMOS, grow="both")),
+    ("mos_strip", dict(NMOS, grow="gate")),
+    ("mos_strip", dict(NMOS, contact="true")),
+    ("mos_strip", dict(NMOS, contact=True)),
+    ("mos_strip", dict(NMOS, extend="0")),
+    ("mos_strip", dict(NMOS, extend="0.005")),
+    ("tap_strip", dict(TAP, well="false")),
+    ("tap_strip", dict(TAP, recognition="0")),
+    ("tap_strip", dict(TAP, pitch="0.48")),
+    ("tap_strip", dict(TAP, height="0")),
+    ("tap_strip", dict(TAP, height="0.51")),
+    ("nwell_island", {"width": "2"}),
+    ("guard_ring", {"recognition": "False"}),
+])
+def test_kind_made(name, values):
+    made(name, values)
+
+
 # gate geometry
 
 @pytest.mark.parametrize("type_name", ["sg13_lv_nmos", "sg13_lv_pmos"])

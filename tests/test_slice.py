@@ -1,4 +1,5 @@
 import json
+import os
 import re
 import subprocess
 import sys
@@ -20,9 +21,9 @@ SENSOR = "psbbics_p"
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4")
 
 
-def run(*args):
+def run(*args, environment=None):
     return subprocess.run([sys.executable, "-m", "mesa_bulk", "slice", *args],
-                          cwd=ROOT, capture_output=True, text=True, timeout=120)
+                          cwd=ROOT, capture_output=True, text=True, timeout=120, env=environment)
 
 
 @lru_cache(maxsize=None)
@@ -59,8 +60,7 @@ def test_command_writes_every_view(tmp_path):
     out = tmp_path / "tmp" / "slice10.gds"
     result = run("--monitored", "10", "--sensor", SENSOR, "--out", str(out))
     assert result.returncode == 0, result.stderr
-    names = {"slice10.gds", "slice10.island.json", "SLICE10_PSBBICS_P.spice",
-             "SLICE10_PSBBICS_P.v", "SLICE10_PSBBICS_P.lef"}
+    names = {"slice10.gds", "slice10.island.json", "slice10.spice", "slice10.v", "slice10.lef"}
     assert {path.name for path in out.parent.iterdir()} == names
 
     layout = db.Layout()
@@ -72,7 +72,9 @@ def test_command_writes_every_view(tmp_path):
     assert figures["cell"] == "SLICE10_PSBBICS_P"
     assert figures["monitored"] == 10
     assert figures["area_um2"] == slices.island(canvas, found["island_point"])["area_um2"]
-    assert "MACRO SLICE10_PSBBICS_P" in (out.parent / "SLICE10_PSBBICS_P.lef").read_text()
+    assert "MACRO SLICE10_PSBBICS_P" in out.with_suffix(".lef").read_text()
+    assert ".subckt SLICE10_PSBBICS_P " in out.with_suffix(".spice").read_text()
+    assert "module SLICE10_PSBBICS_P (" in out.with_suffix(".v").read_text()
 
 
 @pytest.mark.parametrize("monitored", [2, 32])
@@ -128,6 +130,100 @@ def test_command_refuses_folder_as_out(tmp_path):
     assert "cannot write" in result.stderr
     assert [path.name for path in tmp_path.iterdir()] == ["slice10.gds"]
     assert list(out.iterdir()) == []
+
+
+def test_command_needs_kit(tmp_path):
+    out = tmp_path / "out" / "slice10.gds"
+    environment = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+    result = run("--monitored", "10", "--out", str(out), environment=environment)
+    assert result.returncode != 0
+    assert "PDK_ROOT is not set" in result.stderr and "Traceback" not in result.stderr
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_command_refuses_missing_kit(tmp_path):
+    out = tmp_path / "out" / "slice10.gds"
+    environment = dict(os.environ, PDK_ROOT=str(tmp_path / "nokit"))
+    result = run("--monitored", "10", "--out", str(out), environment=environment)
+    assert result.returncode != 0
+    assert "rule file not found" in result.stderr and "Traceback" not in result.stderr
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("command", [["slice", "--monitored", "10", "--out", "{}/out/slice10.gds"],
+                                     ["build", "--out", "{}/out"]])
+def test_command_needs_klayout(tmp_path, command):
+    # a None entry in sys.modules makes every import of klayout fail as if it were not installed
+    hidden = ("import runpy, sys; sys.modules['klayout'] = None; "
+              "runpy.run_module('mesa_bulk', run_name='__main__', alter_sys=True)")
+    arguments = [item.format(tmp_path) for item in command]
+    result = subprocess.run([sys.executable, "-c", hidden, *arguments],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "klayout Python module is needed" in result.stderr and "pip install klayout" in result.stderr
+    assert "Traceback" not in result.stderr
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_command_two_outs_in_one_folder(tmp_path):
+    for stem in ("first", "second"):
+        result = run("--monitored", "4", "--out", str(tmp_path / f"{stem}.gds"))
+        assert result.returncode == 0, result.stderr
+    suffixes = (".gds", ".island.json", ".spice", ".v", ".lef")
+    assert sorted(path.name for path in tmp_path.iterdir()) == sorted(
+        f"{stem}{suffix}" for stem in ("first", "second") for suffix in suffixes)
+    assert "first.gds" in (tmp_path / "first.lef").read_text()
+    assert "second.gds" in (tmp_path / "second.lef").read_text()
+
+
+def test_command_accepts_upper_case_suffix(tmp_path):
+    out = tmp_path / "slice4.GDS"
+    result = run("--monitored", "4", "--out", str(out))
+    assert result.returncode == 0, result.stderr
+    assert sorted(path.name for path in tmp_path.iterdir()) == sorted(
+        ["slice4.GDS", "slice4.island.json", "slice4.spice", "slice4.v", "slice4.lef"])
+    layout = db.Layout()
+    layout.read(str(out))
+    assert [cell.name for cell in layout.top_cells()] == ["SLICE4_PSBBICS_P"]
+
+
+def test_command_refuses_view_folder(tmp_path):
+    (tmp_path / "slice4.lef").mkdir()
+    result = run("--monitored", "4", "--out", str(tmp_path / "slice4.gds"))
+    assert result.returncode != 0
+    assert "slice4.lef: it is a folder" in result.stderr and "Traceback" not in result.stderr
+    assert [path.name for path in tmp_path.iterdir()] == ["slice4.lef"]
+
+
+def test_command_refuses_unwritable_place(tmp_path):
+    # permissions do not stop root, so /proc stands in for a folder that cannot be written
+    result = run("--monitored", "4", "--out", "/proc/slice4.gds")
+    assert result.returncode != 0
+    assert "cannot write /proc/slice4.gds" in result.stderr and "Traceback" not in result.stderr
+    assert len(result.stderr.strip().splitlines()) == 1
+
+
+def test_library_keeps_cell_names(tmp_path):
+    folders = [tmp_path / name for name in ("gds", "lef", "schematics", "verilog")]
+    written = slices.write_library(*folders)
+    names = [slices.name_of(monitored, SENSOR) for monitored in slices.SHIPPED]
+    expected = {f"gds/{name}{suffix}" for name in names for suffix in (".gds", ".island.json")}
+    expected |= {f"{folder}/{name}{suffix}" for name in names + [slices.SET_NAME]
+                 for folder, suffix in (("lef", ".lef"), ("schematics", ".spice"), ("verilog", ".v"))}
+    expected.add(f"gds/{slices.SET_NAME}.gds")
+    assert {str(path.relative_to(tmp_path)) for path in written} == expected
+    assert {str(path.relative_to(tmp_path)) for path in tmp_path.rglob("*") if path.is_file()} == expected
+
+
+def test_view_paths():
+    beside = slices.view_paths(Path("build/slice10.gds"))
+    assert {key: str(path) for key, path in beside.items()} == {
+        "gds": "build/slice10.gds", "island": "build/slice10.island.json", "spice": "build/slice10.spice",
+        "verilog": "build/slice10.v", "lef": "build/slice10.lef"}
+    apart = slices.view_paths(Path("gds/SLICE2_PSBBICS_P.gds"), "schematics", "verilog", "lef")
+    assert str(apart["spice"]) == "schematics/SLICE2_PSBBICS_P.spice"
+    assert str(apart["verilog"]) == "verilog/SLICE2_PSBBICS_P.v"
+    assert str(apart["lef"]) == "lef/SLICE2_PSBBICS_P.lef"
 
 
 # check

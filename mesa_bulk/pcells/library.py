@@ -1,11 +1,15 @@
 """KLayout PCell declarations of the MesaBulk library."""
 
+import math
+import re
+
 import klayout.db as db
 
 from . import geometry
 from .geometry import ParameterError, Rules
 
 LIBRARY_NAME = "MesaBulk"
+GROW = ("away", "both", "gate")
 
 
 def _mos_params(values):
@@ -16,6 +20,35 @@ def _ring_params(values):
     return tuple(values[key] for key in ("type", "left", "bottom", "right", "top", "net"))
 
 
+KINDS = {bool: "true or false", int: "a whole number", float: "a number in um", str: "a name"}
+
+
+def _kind_of(value):
+    if isinstance(value, bool):
+        return bool
+    if isinstance(value, int):
+        return int
+    if isinstance(value, float):
+        return float if math.isfinite(value) else None
+    return str if isinstance(value, str) else None
+
+
+def check_kinds(declared, values):
+    """Each value must have its parameter's declared type; an int is taken for a length."""
+    for key, value in values.items():
+        want = type(declared[key])
+        have = _kind_of(value)
+        if have is not want and not (want is float and have is int):
+            raise ParameterError(f"{key} must be {KINDS[want]}, not {value!r}")
+
+
+def check_length(name, value, grid):
+    if value < 0:
+        raise ParameterError(f"{name} must be a length of at least 0, not {value!r}")
+    if geometry.um(value) % grid:
+        raise ParameterError(f"{name} must lie on the {grid} nm grid, not {value}")
+
+
 def validate(name, values, rules=None):
     """Check one PCell's parameters before any cell is made; raises ParameterError."""
     rules = rules or Rules()
@@ -24,25 +57,26 @@ def validate(name, values, rules=None):
     declared = PCELLS[name].DEFAULTS
     unknown = sorted(set(values) - set(declared))
     if unknown:
-        raise ParameterError(f"{name} has no parameter {', '.join(unknown)}")
+        raise ParameterError(f"{name} has no parameter {', '.join(unknown)}; "
+                             f"its parameters are {', '.join(declared)}")
+    check_kinds(declared, values)
     merged = dict(declared, **values)
     if name == "mos_strip":
         geometry.check_mos(*_mos_params(merged), rules)
         if merged["gate"] not in ("top", "bottom"):
             raise ParameterError(f"gate must be top or bottom, not {merged['gate']!r}")
-        if merged["grow"] not in ("away", "both", "gate"):
+        if merged["grow"] not in GROW:
             raise ParameterError(f"grow must be away, both or gate, not {merged['grow']!r}")
-        if not isinstance(merged["extend"], (int, float)) or merged["extend"] < 0:
-            raise ParameterError(f"extend must be a length of at least 0, not {merged['extend']!r}")
+        check_length("extend", merged["extend"], 5)
     elif name == "tap_strip":
         geometry.check_tap(merged["type"], merged["length"], merged["net"], rules)
         geometry.check_pitch(merged["pitch"], rules)
+        # half the height goes either side of the centre line, so it keeps to a 10 nm grid
+        check_length("height", merged["height"], 10)
     elif name == "nwell_island":
         geometry.check_island(merged["width"], merged["height"], merged["net"], rules)
     elif name == "guard_ring":
         geometry.check_ring(*_ring_params(merged), rules)
-        if not isinstance(merged["recognition"], bool):
-            raise ParameterError(f"recognition must be true or false, not {merged['recognition']!r}")
     return merged
 
 
@@ -135,19 +169,25 @@ def library():
     return _LIBRARY
 
 
+WHOLE = re.compile(r"[+-]?[0-9]+")
+DECIMAL = re.compile(r"[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?")
+
+
 def _coerce(declared, values):
+    """Command-line strings turned into each parameter's declared type."""
     coerced = {}
     for key, value in values.items():
         want = type(declared[key]) if key in declared else None
-        if want in (int, float) and isinstance(value, str):
-            try:
-                value = want(value)
-            except ValueError:
-                raise ParameterError(f"{key} must be a number, not {value!r}") from None
-        elif want is bool and isinstance(value, str):
-            if value.lower() not in ("0", "1", "true", "false"):
-                raise ParameterError(f"{key} must be true or false, not {value!r}")
-            value = value.lower() in ("1", "true")
+        if isinstance(value, str) and want in (int, float, bool):
+            text = value.strip()
+            if want is int and WHOLE.fullmatch(text):
+                value = int(text)
+            elif want is float and DECIMAL.fullmatch(text):
+                value = float(text)
+            elif want is bool and text.lower() in ("0", "1", "true", "false"):
+                value = text.lower() in ("1", "true")
+            else:
+                raise ParameterError(f"{key} must be {KINDS[want]}, not {value!r}")
         elif want is float and isinstance(value, int) and not isinstance(value, bool):
             value = float(value)
         coerced[key] = value

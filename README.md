@@ -46,7 +46,7 @@ The PCells live in one KLayout library, `MesaBulk`. A single PCell is written fr
 klayout -zz -r mesa_bulk/run.py -rd cell=mos_strip -rd type=sg13_lv_pmos -rd w=1.2 -rd l=0.13 -rd nf=2 -rd bulk=BP
 ```
 
-The GDS goes to `build/pcells/mos_strip.gds` (or to `-rd out=FILE`). Bad parameters are refused before any cell is made, and the command then exits non-zero without writing a file.
+The GDS goes to `build/pcells/mos_strip.gds` (or to `-rd out=FILE`, which must name a .gds file). Lengths are in um, and contact, recognition and well take true or false. A parameter name that the PCell does not have, or a value that does not fit its parameter, is refused before any cell is made, and the command then exits non-zero without writing a file.
 
 A slice is written with
 
@@ -54,11 +54,11 @@ A slice is written with
 python -m mesa_bulk slice --monitored 10 --sensor psbbics_p --out build/slice10.gds
 ```
 
-which puts the island's area and perimeter, the schematic, the Verilog model and the LEF beside the layout.
+which puts the island's area and perimeter, the schematic, the Verilog model and the LEF beside the layout, each named after it (`build/slice10.island.json`, `.spice`, `.v` and `.lef`). The cell inside every file keeps its own name (SLICE10_PSBBICS_P).
 
 | PCell | Parameters |
 |---|---|
-| mos_strip | type (sg13_lv_nmos, sg13_lv_pmos), w, l, nf, bulk, gate (top, bottom), extend, contact, grow |
+| mos_strip | type (sg13_lv_nmos, sg13_lv_pmos), w, l, nf, bulk, gate (top, bottom), extend, contact, grow (away, both, gate) |
 | tap_strip | type (ntap1, ptap1), length, net, height, recognition, well, pitch |
 | nwell_island | width, height, net |
 | guard_ring | type (ntap1, ptap1), left, bottom, right, top (the inner box), net, recognition |
