@@ -297,7 +297,9 @@ the planted M4/M5 exchange (the fault's own run in the same ``signoff run``, and
 
 The row stretch_margin_let10 (at least 1 ps) catches the exchange at tt. At ss the exchanged
 stretcher still widens the pulse by some 20 to 34 ps at LET 10, so that corner alone would
-not catch it there.
+not catch it there. The whole strike bench on the same patched copy (``signoff sim ...
+strike``) gives a locked stretch_margin of -286 ps at tt and -391 ps at ss, just above the
+thresholds, so the locked row fails at both corners. That longer run is not part of CI.
 
 Second measurements
 -------------------
