@@ -84,19 +84,23 @@ def crossings(times, values, level):
 
 
 def pulse_width(times, values, level):
-    """Time from the first rise through level to the next fall, or 0 when there is no rise.
+    """Time from the rise through level to the fall, or 0 when there is no rise.
 
-    A pulse that rises and has not fallen by the end of the run is an error, because its
-    width is unknown, not zero.
+    The waveform must start below level and hold at most one pulse. A pulse that has not
+    fallen by the end of the run, one that began before it, and a second pulse are errors,
+    because the width of the one pulse is then unknown, not zero.
     """
     edges = crossings(times, values, level)
-    rises = [at for at, sense in edges if sense > 0]
-    if not rises:
+    if float(np.asarray(values, dtype=float)[0]) > level:
+        raise StrikeError(f"the waveform starts above {level:.3f} V")
+    if not edges:
         return 0.0
-    falls = [at for at, sense in edges if sense < 0 and at > rises[0]]
-    if not falls:
+    if len(edges) == 1:
         raise StrikeError(f"the pulse rose through {level:.3f} V and had not fallen by {times[-1] * 1e9:.2f} ns")
-    return falls[0] - rises[0]
+    if len(edges) > 2:
+        raise StrikeError(f"the waveform crosses {level:.3f} V {len(edges)} times, not once each way")
+    (rise, _), (fall, _) = edges
+    return fall - rise
 
 
 def integral(times, values):
@@ -131,6 +135,16 @@ def width_drop(widths, threshold, grid=GRID):
     lets = above(threshold, grid)
     drops = [widths[low] - widths[high] for low, high in zip(lets, lets[1:])]
     return max([0.0] + drops)
+
+
+def widening_from(margins, least=1.0):
+    """Least tested LET from which every tested margin (ps) is at least least, or DEAF."""
+    start = DEAF
+    for let in sorted(margins, reverse=True):
+        if margins[let] < least:
+            break
+        start = let
+    return start
 
 
 def threshold_rise(thresholds, sizes=SIZES):
@@ -254,11 +268,19 @@ def deck_text(lets, header, netlist, inv_mb, data_file, sizes=SIZES, stop=STOP, 
     lines += [f".tran {STEP:.0e} {stop:.3e} 0 {STEP:.0e}", ".control", f"save {' '.join(vectors)}", "run"]
     for size, measures in (levels or {}).items():
         for tag, net, level in measures:
-            lines.append(f"meas tran {tag}_rise_{size} when v(s{size}_{net})={level:.6f} rise=1")
-            lines.append(f"meas tran {tag}_fall_{size} when v(s{size}_{net})={level:.6f} fall=1")
+            lines += meas_lines(tag, size, f"v(s{size}_{net})", level)
     lines += ["set wr_singlescale", "set wr_vecnames", "option numdgt=9",
               f"wrdata {data_file} {' '.join(vectors)}", ".endc", ".end"]
     return "\n".join(lines) + "\n", vectors
+
+
+def meas_lines(tag, size, probe, level):
+    """ngspice measures of one pulse: first and last crossings each way, and the start value."""
+    return [f"meas tran {tag}_rise_{size} when {probe}={level:.6f} rise=1",
+            f"meas tran {tag}_fall_{size} when {probe}={level:.6f} fall=1",
+            f"meas tran {tag}_lastrise_{size} when {probe}={level:.6f} rise=last",
+            f"meas tran {tag}_lastfall_{size} when {probe}={level:.6f} fall=last",
+            f"meas tran {tag}_start_{size} find {probe} at=0"]
 
 
 def switching_deck(header, netlist, inv_mb, data_file, sizes=SIZES):
@@ -389,11 +411,27 @@ def slice_widths(times, columns, log, size, levels):
     error = 0.0
     for tag, net, level in levels:
         width = pulse_width(times, columns[f"v(s{size}_{net})"], level)
-        rise, fall = measured(log, f"{tag}_rise", size), measured(log, f"{tag}_fall", size)
-        other = fall - rise if rise is not None and fall is not None and fall > rise else 0.0
-        error = max(error, abs(other - width) * 1e12)
+        error = max(error, abs(measured_width(log, tag, size, level) - width) * 1e12)
         widths[tag] = width
     return widths, error
+
+
+def measured_width(log, tag, size, level):
+    """The pulse width from ngspice's meas, held to the same rules as pulse_width."""
+    start = measured(log, f"{tag}_start", size)
+    if start is None:
+        raise StrikeError(f"ngspice printed no {tag}_start_{size}")
+    if start > level:
+        raise StrikeError(f"meas: {tag} of slice {size} starts above {level:.3f} V")
+    rise, fall = measured(log, f"{tag}_rise", size), measured(log, f"{tag}_fall", size)
+    last_rise, last_fall = measured(log, f"{tag}_lastrise", size), measured(log, f"{tag}_lastfall", size)
+    if rise is None and fall is None:
+        return 0.0
+    if rise is None or fall is None or fall < rise:
+        raise StrikeError(f"meas: {tag} of slice {size} has a rise at {rise} and a fall at {fall}")
+    if last_rise != rise or last_fall != fall:
+        raise StrikeError(f"meas: {tag} of slice {size} crosses {level:.3f} V more than once each way")
+    return fall - rise
 
 
 def measured(log, tag, size):
@@ -501,17 +539,19 @@ def corner(bench, vdd):
         if float(np.max(y0 - bp)) > JUNCTION_DROP:
             flagged.append(let)
     figures["forward_biased_lets"] = len(flagged)
-    figures["first_forward_biased_let"] = min(flagged) if flagged else 0.0
+    figures["first_forward_biased_let"] = min(flagged) if flagged else DEAF
 
-    # threshold bracket: just under each threshold must stay quiet
+    # threshold bracket: quiet just under each threshold, past VDD/2 at it
     found = {size: value for size, value in thresholds.items() if value not in (STUCK, DEAF)}
+    figures["threshold_bracket_ok"] = 0.0
     if found:
         lets = {size: found.get(size, 1.0) / 1.02 for size in bench.sizes}
-        times, columns, _ = bench.strike(lets, "bracket")
+        _, columns, _ = bench.strike(lets, "bracket_below")
         quiet = all(columns[f"v(s{size}_out)"].max() <= half for size in found)
-        figures["threshold_bracket_ok"] = 1.0 if quiet else 0.0
-    else:
-        figures["threshold_bracket_ok"] = 0.0
+        lets = {size: found.get(size, 1.0) for size in bench.sizes}
+        _, columns, _ = bench.strike(lets, "bracket_at")
+        fires = all(columns[f"v(s{size}_out)"].max() > half for size in found)
+        figures["threshold_bracket_ok"] = 1.0 if quiet and fires else 0.0
 
     # just above threshold, where OUT only just passes VDD/2
     for factor in NEAR:
@@ -545,11 +585,11 @@ def corner(bench, vdd):
     rise = threshold_rise(thresholds, bench.sizes)
     figures["threshold_rise_pct"] = rise if rise is not None else -100.0
 
-    # least tested LET from which the stretcher widens the pulse as measured at its switching voltage
+    # where the stretcher widens every pulse as measured at its switching voltage
     for size in found:
-        candidates = [let for let in margin_lets(thresholds[size])
-                      if (widths[size][let]["out"] - widths[size][let]["sense_sw"]) * 1e12 >= 1]
-        figures[f"widening_from_let_n{size}"] = min(candidates) if candidates else DEAF
+        figures[f"widening_from_let_n{size}"] = widening_from(
+            {let: (widths[size][let]["out"] - widths[size][let]["sense_sw"]) * 1e12
+             for let in margin_lets(thresholds[size])})
 
     # first-order hand threshold of the largest slice
     size = max(bench.sizes)

@@ -49,7 +49,12 @@ def test_charge_per_let():
 
 @pytest.mark.parametrize("let", [0.1, 1.7, 60.0])
 def test_amplitude_carries_the_charge(let):
-    assert strike.amplitude(let) * (strike.TAU_FALL - strike.TAU_RISE) == close(strike.charge(let), rel=1e-12)
+    # the source line's EXP waveform, as ngspice's manual defines it, integrated over its whole tail
+    fields = exp_fields(strike.source_line("Istrike10", "s10_bp", "s10_y0", let))[3]
+    start = fields[2]
+    total, _ = quad(lambda t: float(exp_waveform(t, fields)), start, start + 60 * strike.TAU_FALL,
+                    points=[start + 25.6e-12], epsabs=0, epsrel=1e-10, limit=200)
+    assert total == close(let * 21.735e-15, rel=1e-5)
 
 
 def test_amplitude_hand_value():
@@ -147,11 +152,26 @@ def test_pulse_width_of_a_trapezoid():
     assert strike.pulse_width(*TRAPEZOID, 0.3) / NS == close(3.6 - 1.05, rel=1e-12)
 
 
-def test_pulse_width_from_the_first_rise():
-    # starts high, so the first crossing is a fall and is not a pulse
+def test_pulse_that_starts_high_fails():
+    # the first pulse began before the run, so its width is unknown
     times = np.array([0, 1, 2, 3, 4]) * NS
-    values = [1.2, 0, 1.2, 1.2, 0]
-    assert strike.pulse_width(times, values, 0.6) / NS == close(3.5 - 1.5)
+    with pytest.raises(StrikeError, match="starts above"):
+        strike.pulse_width(times, [1.2, 0, 1.2, 1.2, 0], 0.6)
+
+
+def test_pulse_high_for_the_whole_run_fails():
+    times = np.array([0, 1, 2, 3, 4]) * NS
+    with pytest.raises(StrikeError, match="starts above"):
+        strike.pulse_width(times, [1.2, 1.2, 1.2, 1.2, 1.2], 0.6)
+
+
+def test_second_pulse_fails():
+    # one pulse from 0.5 to 1.5 ns, then a second rise that does not fall again
+    times = np.array([0, 1, 2, 3, 4]) * NS
+    with pytest.raises(StrikeError, match="crosses 0.600 V 3 times"):
+        strike.pulse_width(times, [0, 1.2, 0, 1.2, 1.2], 0.6)
+    with pytest.raises(StrikeError, match="4 times"):
+        strike.pulse_width(times, [0, 1.2, 0, 1.2, 0], 0.6)
 
 
 def test_no_pulse_is_zero():
@@ -577,9 +597,21 @@ class FakeBench:
                 columns[f"v(s{size}_{net})"] = np.interp(times, points, values)
                 for tag, wanted, level in levels[size]:
                     if wanted == net:
-                        log.append(f"{tag}_rise_{size} = {start * NS:.9e}")
-                        log.append(f"{tag}_fall_{size} = {(start + width + self.meas_shift_ns) * NS:.9e}")
+                        log.append(meas_log(tag, size, start, start + width + self.meas_shift_ns))
         return times, columns, "\n".join(log)
+
+
+def meas_log(tag, size, rise_ns, fall_ns, start_v=0.0, last_rise_ns=None, last_fall_ns=None):
+    """What ngspice prints for one pulse's measures; None leaves a measure out, as when it fails."""
+    values = {"start": start_v, "rise": rise_ns, "fall": fall_ns,
+              "lastrise": rise_ns if last_rise_ns is None else last_rise_ns,
+              "lastfall": fall_ns if last_fall_ns is None else last_fall_ns}
+    lines = []
+    for key, value in values.items():
+        if value is not None:
+            scale = 1.0 if key == "start" else NS
+            lines.append(f"{tag}_{key}_{size}          =  {value * scale:.9e}")
+    return "\n".join(lines)
 
 
 @pytest.mark.parametrize("sense_ns", [{2: 0.5, 4: 0.4, 10: 0.4}, {2: 0.4, 4: 0.4, 10: 0.5}])
@@ -613,8 +645,10 @@ def test_slice_widths_at_two_levels():
     # SENSE at VDD/2 and at a lower switching voltage, from the same trapezoid
     times, values = trapezoid(1.0, 0.5)
     columns = {"v(s10_sense)": np.interp(np.linspace(0, 8, 8001) * NS, times, values)}
-    widths, _ = strike.slice_widths(np.linspace(0, 8, 8001) * NS, columns, "", 10,
-                                    [("sense", "sense", 0.6), ("sense_sw", "sense", 0.3)])
+    log = "\n".join([meas_log("sense", 10, 1.0, 1.5), meas_log("sense_sw", 10, 0.95, 1.55)])
+    widths, error = strike.slice_widths(np.linspace(0, 8, 8001) * NS, columns, log, 10,
+                                        [("sense", "sense", 0.6), ("sense_sw", "sense", 0.3)])
+    assert error < 0.01
     assert widths["sense"] / NS == pytest.approx(0.5, abs=1e-4)
 
     # 0.3 V lies a quarter of the 0.2 ns edge below 0.6 V on each side
@@ -635,3 +669,226 @@ def test_let_at_the_range_ends_is_taken(let, tmp_path, capsys):
                         "--vdd", "1.2", "--vg", "0.8", "--let", let]) == 1
     error = capsys.readouterr().err
     assert "--let" not in error and "none.spice" in error
+
+
+# meas side of the width check
+
+def test_measured_width_of_one_pulse():
+    assert strike.measured_width(meas_log("out", 10, 1.0, 2.25), "out", 10, 0.6) / NS == close(1.25)
+
+
+def test_measured_width_without_crossings_is_zero():
+    assert strike.measured_width(meas_log("out", 10, None, None), "out", 10, 0.6) == 0.0
+
+
+@pytest.mark.parametrize("log, message", [
+    pytest.param(meas_log("out", 10, 1.0, 2.0, last_rise_ns=3.0), "more than once", id="second_rise"),
+    pytest.param(meas_log("out", 10, 1.0, 2.0, last_fall_ns=3.5, last_rise_ns=3.0), "more than once",
+                 id="second_pulse"),
+    pytest.param(meas_log("out", 10, 1.0, 2.0, start_v=1.2), "starts above", id="starts_high"),
+    pytest.param(meas_log("out", 10, None, 2.0, start_v=1.2), "starts above", id="high_then_falls"),
+    pytest.param(meas_log("out", 10, 1.0, None), "a fall at None", id="never_falls"),
+    pytest.param(meas_log("out", 10, 2.0, 1.0), "a fall at", id="fall_first"),
+    pytest.param(meas_log("out", 10, 1.0, 2.0, start_v=None), "no out_start_10", id="no_start"),
+    pytest.param("", "no out_start_10", id="empty_log"),
+])
+def test_measured_width_refuses(log, message):
+    with pytest.raises(StrikeError, match=message):
+        strike.measured_width(log, "out", 10, 0.6)
+
+
+def test_measured_width_start_just_under_the_level():
+    assert strike.measured_width(meas_log("out", 10, 1.0, 2.0, start_v=0.599), "out", 10, 0.6) / NS == close(1.0)
+    with pytest.raises(StrikeError):
+        strike.measured_width(meas_log("out", 10, 1.0, 2.0, start_v=0.601), "out", 10, 0.6)
+
+
+@pytest.mark.parametrize("pulses, error", [
+    pytest.param("0 0 1n 0 1.1n 1.2 2.1n 1.2 2.2n 0 6n 0", None, id="one_pulse"),
+    pytest.param("0 0 1n 0 1.1n 1.2 2.1n 1.2 2.2n 0 3n 0 3.1n 1.2 4n 1.2 4.1n 0 6n 0", "crosses", id="two_pulses"),
+    pytest.param("0 1.2 6n 1.2", "starts above", id="high_throughout"),
+])
+def test_both_width_measures_agree_in_ngspice(tmp_path, pulses, error):
+    tools_present()
+    deck = "\n".join(["two measures of one pulse", f"V1 s10_out 0 PWL({pulses})", "R1 s10_out 0 1k",
+                      ".tran 1p 6n 0 1p", ".control", "run", *strike.meas_lines("out", 10, "v(s10_out)", 0.6),
+                      "set wr_singlescale", "set wr_vecnames", "option numdgt=9", "wrdata out.dat v(s10_out)",
+                      ".endc", ".end"]) + "\n"
+    log = strike.run_ngspice(deck, tmp_path / "pulse", "pulse", measures=True)
+    times, columns = strike.read_data(tmp_path / "pulse" / "out.dat", ["v(s10_out)"])
+    if error is None:
+        width = strike.pulse_width(times, columns["v(s10_out)"], 0.6)
+        assert width / NS == close(1.1, rel=1e-3)
+        assert strike.measured_width(log, "out", 10, 0.6) == close(width, rel=1e-6)
+    else:
+        with pytest.raises(StrikeError, match=error):
+            strike.pulse_width(times, columns["v(s10_out)"], 0.6)
+        with pytest.raises(StrikeError):
+            strike.measured_width(log, "out", 10, 0.6)
+
+
+# whole corner on a fake bench
+
+class FakeSlices:
+    """Stands in for Bench in corner(): each slice fires from its threshold LET on, with widths
+    that grow with LET, and every column and measure that a strike run gives."""
+
+    sizes = strike.SIZES
+
+    def __init__(self, tmp_path, thresholds=None, out_ps=None, meas_shift_ps=None, charge_scale=None,
+                 forward_from=None):
+        self.thresholds = thresholds or {2: 0.96, 4: 1.11, 10: 1.56}
+        self.out_ps = out_ps or {}
+        self.meas_shift_ps = meas_shift_ps or {}
+        self.charge_scale = charge_scale or {}
+        self.forward_from = forward_from
+        self.netlist = tmp_path / "cells_m1.spice"
+        self.netlist.write_text("* fake\n")
+        self.vg = 0.8
+        self.runs = 0
+        self.times = np.arange(0, strike.STOP, 1e-12)
+
+    def switching(self):
+        self.runs += 1
+        return {size: 0.444 for size in self.sizes}
+
+    def widths_ns(self, size, let):
+        ratio = let / self.thresholds[size]
+        out = 0.5 + 0.2 * math.log10(ratio) if ratio >= 1 else 0.0
+        out += self.out_ps.get((size, let), 0.0) * 1e-3
+        sense = 0.3 + 0.2 * math.log10(ratio) if ratio >= 0.9 else 0.0
+        return out, sense
+
+    def strike(self, lets, name, levels=None):
+        self.runs += 1
+        columns, log = {}, []
+        for size in self.sizes:
+            let = lets[size]
+            out, sense = self.widths_ns(size, let)
+            for net, width, start in (("out", out, 1.5), ("sense", sense, 1.0)):
+                if width > 0:
+                    # 0.2 ns edges; a level below VDD/2 sees the pulse wider by the edge it cuts
+                    points, values = trapezoid(start, width)
+                    columns[f"v(s{size}_{net})"] = np.interp(self.times, points, values)
+                else:
+                    columns[f"v(s{size}_{net})"] = np.full(self.times.shape, 0.1)
+                for tag, wanted, level in (levels or {}).get(size, []):
+                    if wanted != net:
+                        continue
+                    if width == 0:
+                        log.append(meas_log(tag, size, None, None, start_v=0.1))
+                        continue
+                    spread = 2 * 0.2 * (0.6 - level) / 1.2
+                    shift = self.meas_shift_ps.get((size, let), 0.0) * 1e-3
+                    log.append(meas_log(tag, size, start - spread / 2, start + width + spread / 2 + shift))
+            columns[f"@istrike{size}[current]"] = strike.current(self.times, let) * self.charge_scale.get(size, 1.0)
+            flagged = self.forward_from is not None and let >= self.forward_from
+            columns[f"v(s{size}_y0)"] = np.full(self.times.shape, 1.9 if flagged else 0.5)
+            columns[f"v(s{size}_bp)"] = np.full(self.times.shape, 0.4)
+        columns["v.xset.vm1s10#branch"] = -strike.current(self.times, lets[10]) * 0.5
+        return self.times, columns, "\n".join(log)
+
+
+@pytest.fixture
+def fake_corner(monkeypatch):
+    monkeypatch.setattr(strike, "hand_threshold", lambda netlist, size, vdd, vg: (1.0, {"trip_ua": 20.0}))
+
+    def run(bench):
+        return strike.corner(bench, 1.2)
+    return run
+
+
+def test_fake_corner_figures(tmp_path, fake_corner):
+    bench = FakeSlices(tmp_path)
+    figures = fake_corner(bench)
+    for size, threshold in bench.thresholds.items():
+        assert threshold <= figures[f"threshold_let_n{size}"] <= threshold * 1.0034
+    assert figures["threshold_bracket_ok"] == 1.0
+    assert figures["width_meas_error_ps"] < 0.01
+    assert figures["charge_error_pct"] < 0.01
+    assert figures["width_drop_ps"] == 0.0
+    assert figures["first_forward_biased_let"] == strike.DEAF
+    assert figures["runs"] == 1 + 2 + 11 + 6 + 2 + 3
+
+    # OUT less SENSE at VDD/2 is 200 ps plus nothing from the log terms at the same ratio
+    assert figures["stretch_margin_ps"] == pytest.approx(200.0, abs=0.5)
+
+    # at 0.444 V SENSE is wider by 0.4 x 0.156 / 1.2 ns
+    assert figures["switching_margin_ps"] == pytest.approx(200.0 - 52.0, abs=0.5)
+    assert figures["sense_width_sw_let10_n10_ps"] - figures["sense_width_let10_n10_ps"] == pytest.approx(52.0, abs=0.5)
+
+
+@pytest.mark.parametrize("shifts", [{(2, 10): 3.0, (10, 60): 1.0}, {(2, 10): 1.0, (10, 60): 3.0}])
+def test_fake_corner_meas_error_takes_the_largest(tmp_path, fake_corner, shifts):
+    figures = fake_corner(FakeSlices(tmp_path, meas_shift_ps=shifts))
+    assert figures["width_meas_error_ps"] == pytest.approx(3.0, abs=0.01)
+
+
+@pytest.mark.parametrize("scales", [{2: 1.004, 10: 1.002}, {2: 1.002, 10: 1.004}])
+def test_fake_corner_charge_error_takes_the_largest(tmp_path, fake_corner, scales):
+    figures = fake_corner(FakeSlices(tmp_path, charge_scale=scales))
+    assert figures["charge_error_pct"] == pytest.approx(0.4, abs=0.01)
+
+
+@pytest.mark.parametrize("narrower", [{(2, 4): -300.0, (10, 60): -250.0}, {(2, 4): -250.0, (10, 60): -300.0}])
+def test_fake_corner_stretch_margin_takes_the_least(tmp_path, fake_corner, narrower):
+    figures = fake_corner(FakeSlices(tmp_path, out_ps=narrower))
+    assert figures["stretch_margin_ps"] == pytest.approx(200.0 - 300.0, abs=0.5)
+
+
+@pytest.mark.parametrize("dips", [{(4, 10): -200.0, (10, 60): -250.0}, {(4, 60): -250.0, (10, 10): -200.0}])
+def test_fake_corner_width_drop_takes_the_largest(tmp_path, fake_corner, dips):
+    # a dip at one grid LET gives a fall into it from the grid LET below
+    bench = FakeSlices(tmp_path, out_ps=dips)
+    falls = []
+    for size, let in dips:
+        below = strike.GRID[strike.GRID.index(let) - 1]
+        falls.append((bench.widths_ns(size, below)[0] - bench.widths_ns(size, let)[0]) * 1e3)
+    assert min(falls) > 0 and abs(falls[0] - falls[1]) > 10
+    assert fake_corner(bench)["width_drop_ps"] == pytest.approx(max(falls), abs=0.5)
+
+
+def test_fake_corner_flags_forward_bias(tmp_path, fake_corner):
+    assert fake_corner(FakeSlices(tmp_path, forward_from=4))["first_forward_biased_let"] == 4
+
+
+@pytest.mark.parametrize("above", [0.0, 1.5])
+def test_fake_corner_bracket_fails_a_low_threshold(tmp_path, fake_corner, monkeypatch, above):
+    # a bisection that reports its last quiet LET instead of its first firing one, for every
+    # slice or only for SLICE10 (the one search that closes above 1.5)
+    step = strike.Bisection.step
+
+    def reports_low(search, passed):
+        step(search, passed)
+        if search.result is not None and search.high > above:
+            search.result = search.low
+    monkeypatch.setattr(strike.Bisection, "step", reports_low)
+    figures = fake_corner(FakeSlices(tmp_path))
+    assert figures["threshold_let_n10"] < 1.56
+    assert (figures["threshold_let_n2"] < 0.96) == (above == 0.0)
+    assert figures["threshold_bracket_ok"] == 0.0
+
+
+def test_fake_corner_bracket_fails_a_high_threshold(tmp_path, fake_corner, monkeypatch):
+    # reported 3 percent too high: the run at threshold / 1.02 already fires
+    step = strike.Bisection.step
+
+    def reports_high(search, passed):
+        step(search, passed)
+        if search.result is not None:
+            search.result = search.high * 1.03
+    monkeypatch.setattr(strike.Bisection, "step", reports_high)
+    assert fake_corner(FakeSlices(tmp_path))["threshold_bracket_ok"] == 0.0
+
+
+def test_widening_from_takes_the_last_unbroken_run():
+    # the audit's near margins at 1.01, 1.03 and 1.1 times a threshold of 1.5
+    margins = {1.515: 4.75, 1.545: -3.25, 1.65: 49.75, 2: 80.0, 4: 120.0}
+    assert strike.widening_from(margins) == 1.65
+    assert strike.widening_from({1.515: 4.75, 1.545: 3.25, 1.65: 49.75}) == 1.515
+
+
+def test_widening_from_never():
+    assert strike.widening_from({1.515: 4.75, 2: 0.99}) == strike.DEAF
+    assert strike.widening_from({}) == strike.DEAF
+    assert strike.widening_from({2: 1.0}) == 2
