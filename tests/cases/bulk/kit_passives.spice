@@ -1,0 +1,8 @@
+* INV_MB with a kit resistor and MIM capacitor beside its devices, bulk on BP
+.subckt INV_MB A Y BP VDD VSS
+X0 Y A VDD BP sg13_lv_pmos ad=0.3808p pd=2.92u as=0.3808p ps=2.92u w=1.12u l=0.13u
+X1 Y A VSS VSS sg13_lv_nmos ad=0.2516p pd=2.16u as=0.2516p ps=2.16u w=0.74u l=0.13u
+X2 A VSS rsil w=0.5u l=0.5u
+X3 Y VSS cap_cmim w=5u l=5u
+R4 A Y 10
+.ends INV_MB
