@@ -50,21 +50,25 @@ def agree(measured, hand, limit=RATIO_LIMIT):
     return 1 / limit <= ratio <= limit, ratio
 
 
-def read_value(path, row, where):
+def read_value(path, row, where, netlist="layout"):
+    """One figure of signoff's values.csv, taken only from the rows of the extracted netlist."""
     path = Path(path)
     if not path.is_file():
         raise HandError(f"no signoff values at {path}; run signoff first")
     with path.open(newline="") as handle:
         reader = csv.DictReader(handle)
-        if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise HandError(f"{path} has no row, where and value columns")
-        for record in reader:
-            if record["row"] == row and record["where"] == where:
-                try:
-                    return float(record["value"])
-                except ValueError:
-                    raise HandError(f"{path}: {row} at {where} is not a number: {record['value']!r}") from None
-    raise HandError(f"{path} has no {row} at {where}")
+        if not reader.fieldnames or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
+            raise HandError(f"{path} has no row, where, value and netlist columns")
+        found = [record["value"] for record in reader
+                 if record["row"] == row and record["where"] == where and record["netlist"] == netlist]
+    if not found:
+        raise HandError(f"{path} has no {row} at {where} on the {netlist} netlist")
+    if len(found) > 1:
+        raise HandError(f"{path} has {len(found)} rows of {row} at {where} on the {netlist} netlist")
+    try:
+        return float(found[0])
+    except (TypeError, ValueError):
+        raise HandError(f"{path}: {row} at {where} is not a number: {found[0]!r}") from None
 
 
 def main(argv=None):

@@ -49,7 +49,10 @@ def test_read_value_picks_the_corner():
 
 
 @pytest.mark.parametrize("name, row", [("missing.csv", "bbics_trip_current"), ("garbled.csv", "bbics_trip_current"),
-                                       ("no_columns.csv", "bbics_trip_current"), ("values.csv", "nokit_row")])
+                                       ("no_columns.csv", "bbics_trip_current"), ("values.csv", "nokit_row"),
+                                       ("no_netlist_column.csv", "bbics_trip_current"),
+                                       ("schematic_only.csv", "bbics_trip_current"),
+                                       ("two_layout_rows.csv", "bbics_trip_current")])
 def test_bad_values_fail(name, row):
     with pytest.raises(hand.HandError):
         hand.read_value(CASES / name, row, "tt")
@@ -62,3 +65,20 @@ def test_command_passes_and_fails(tmp_path):
     assert hand.main(["--values", str(far)]) == 1
     assert hand.main(["--values", str(tmp_path / "none.csv")]) == 1
     assert not math.isnan(hand.bbics_trip_ua(0.15, 0.8, 1.2))
+
+
+# layout rows only
+
+@pytest.mark.parametrize("name", ["schematic_first.csv", "layout_first.csv"])
+def test_read_value_takes_the_layout_row(name):
+    assert hand.read_value(CASES / name, "bbics_trip_current", "tt") == 60.0
+
+
+def test_two_layout_rows_fail_only_at_their_corner():
+    assert hand.read_value(CASES / "two_layout_rows.csv", "bbics_trip_current", "ss") == 13.4
+
+
+@pytest.mark.parametrize("name", ["schematic_first.csv", "layout_first.csv", "schematic_only.csv",
+                                  "no_netlist_column.csv", "two_layout_rows.csv"])
+def test_command_fails_without_one_good_layout_row(name):
+    assert hand.main(["--values", str(CASES / name)]) == 1
