@@ -19,6 +19,9 @@ ALPHA = 1.3
 
 RATIO_LIMIT = 1.5
 
+# fingers narrower than this take VTN015x013, wider ones VTN10x013
+NARROW_BELOW_UM = 1.0
+
 
 class HandError(RuntimeError):
     pass
@@ -33,13 +36,44 @@ def nmos_current_ua(width_um, vgs, vds, vdd, narrow=True):
     return IDSAT_UA_PER_UM * width_um * ((vgs - vth) / (vdd - reference)) ** ALPHA
 
 
-def bbics_trip_ua(width_m3, vg, vdd):
-    """BP current at which OUT of BBICS_P passes VDD/2.
+def bbics_trip_ua(finger_width_um, vg, vdd, fingers=1):
+    """BP current at which OUT of BBICS_P passes VDD/2, with M3 made of fingers in parallel.
 
     M1 and M2 are equal and see the same source-drain voltage when OUT sits at VDD/2,
     so M2 copies the BP current one to one and OUT trips where it equals M3's current.
+    The narrow-channel threshold goes with the width of one finger, so a 0.15 um finger
+    keeps it however many fingers there are.
     """
-    return nmos_current_ua(width_m3, vg, vdd / 2, vdd, narrow=width_m3 < 1.0)
+    narrow = finger_width_um < NARROW_BELOW_UM
+    return fingers * nmos_current_ua(finger_width_um, vg, vdd / 2, vdd, narrow=narrow)
+
+
+def m3_trip_ua(m3, vg, vdd):
+    """Trip current for M3 as a schematic device: the kit's w spans all ng fingers, and m copies the device."""
+    return bbics_trip_ua(m3.w / m3.ng, vg, vdd, fingers=m3.ng * m3.m)
+
+
+def m1_width_um(m1):
+    """M1's whole width, which sets its VSG at the trip current (the PMOS has no narrow threshold here)."""
+    return m1.w * m1.m
+
+
+def sensor_devices(path, cell="BBICS_P"):
+    """M1, M2 and M3 of the sensor's schematic, by upper-case name."""
+    subcircuits = read_schematic(path)
+    if cell not in subcircuits:
+        raise HandError(f"{path} has no subcircuit {cell}")
+    devices = {device.name.upper(): device for device in subcircuits[cell].devices}
+    missing = [name for name in ("XM1", "XM2", "XM3") if name not in devices]
+    if missing:
+        raise HandError(f"{cell} in {path} has no {', '.join(missing)}")
+
+    # the trip current assumes a one-to-one mirror, so refuse a ratioed one
+    m1, m2 = devices["XM1"], devices["XM2"]
+    if abs(m1_width_um(m1) - m1_width_um(m2)) > 1e-6 or abs(m1.l - m2.l) > 1e-6:
+        raise HandError(f"{cell} in {path}: M1 ({m1.w * m1.m:g} x {m1.l:g} um) and M2 "
+                        f"({m2.w * m2.m:g} x {m2.l:g} um) differ, and the hand value needs them equal")
+    return devices
 
 
 def agree(measured, hand, limit=RATIO_LIMIT):
@@ -79,11 +113,10 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=1.2)
     args = parser.parse_args(argv)
     try:
-        devices = {d.name.upper(): d for d in read_schematic(args.schematic)["BBICS_P"].devices}
-        hand = bbics_trip_ua(devices["XM3"].w * devices["XM3"].m, args.vg, args.vdd)
+        hand = m3_trip_ua(sensor_devices(args.schematic)["XM3"], args.vg, args.vdd)
         measured = read_value(args.values, "bbics_trip_current", "tt")
         ok, ratio = agree(measured, hand)
-    except (HandError, SchematicError, KeyError) as error:
+    except (HandError, SchematicError) as error:
         print(f"hand check: {error}", file=sys.stderr)
         return 1
     verdict = "PASS" if ok else "FAIL"

@@ -362,18 +362,17 @@ def bp_capacitance_ff(netlist, size):
     return wiring, gates, junctions
 
 
-def hand_threshold(netlist, size, vdd, vg):
+def hand_threshold(netlist, size, vdd, vg, schematic=ROOT / "schematics" / "BBICS_P.spice"):
     """First-order threshold LET of one slice and the parts it is made of."""
     from . import hand
-    from .schematic import read_schematic
 
-    devices = {d.name.upper(): d for d in read_schematic(ROOT / "schematics" / "BBICS_P.spice")["BBICS_P"].devices}
-    trip = hand.bbics_trip_ua(devices["XM3"].w * devices["XM3"].m, vg, vdd)
+    devices = hand.sensor_devices(schematic)
+    trip = hand.m3_trip_ua(devices["XM3"], vg, vdd)
     area, perimeter = island_figures(size)
     well = hand.well_cap_ff(area, perimeter, vdd, hand.kit_well_model())
     wiring, gates, junctions = bp_capacitance_ff(netlist, size)
     total = wiring + gates + junctions + well
-    let, swing = hand.threshold_let(total, trip, devices["XM1"].w, vdd, CHARGE_PER_LET * 1e15)
+    let, swing = hand.threshold_let(total, trip, hand.m1_width_um(devices["XM1"]), vdd, CHARGE_PER_LET * 1e15)
     return let, {"wiring_ff": wiring, "gates_ff": gates, "junctions_ff": junctions, "well_ff": well,
                  "bp_cap_ff": total, "swing_v": swing, "trip_ua": trip}
 

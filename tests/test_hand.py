@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from mesa_bulk import hand
+from mesa_bulk.schematic import Device, SchematicError
 
 CASES = Path(__file__).resolve().parent / "cases" / "hand"
 
@@ -82,3 +83,47 @@ def test_two_layout_rows_fail_only_at_their_corner():
                                   "no_netlist_column.csv", "two_layout_rows.csv"])
 def test_command_fails_without_one_good_layout_row(name):
     assert hand.main(["--values", str(CASES / name)]) == 1
+
+
+# multipliers and fingers
+
+def test_trip_current_at_the_shipped_sizes():
+    devices = hand.sensor_devices(CASES / "bbics_p_single.spice")
+    assert hand.m3_trip_ua(devices["XM3"], 0.8, 1.2) == pytest.approx(20.3, abs=0.05)
+    assert hand.m3_trip_ua(devices["XM3"], 0.8, 1.2) == pytest.approx(hand.bbics_trip_ua(0.15, 0.8, 1.2), rel=1e-12)
+
+
+@pytest.mark.parametrize("name", ["bbics_p_m3_m8.spice", "bbics_p_m3_ng8.spice", "bbics_p_m3_ng4_m2.spice"])
+def test_trip_current_counts_narrow_fingers(name):
+    single = hand.bbics_trip_ua(0.15, 0.8, 1.2)
+    trip = hand.m3_trip_ua(hand.sensor_devices(CASES / name)["XM3"], 0.8, 1.2)
+    assert trip == pytest.approx(8 * single, rel=1e-12)
+    assert trip == pytest.approx(162.3, abs=0.05)
+
+
+@pytest.mark.parametrize("name", ["bbics_p_m1_m2.spice", "bbics_p_m1_ng2.spice"])
+def test_m1_width_counts_multipliers(name):
+    trip = hand.bbics_trip_ua(0.15, 0.8, 1.2)
+    width = hand.m1_width_um(hand.sensor_devices(CASES / name)["XM1"])
+    assert width == pytest.approx(1.2, rel=1e-12)
+    assert hand.pmos_vsg_at(trip, width, 1.2) == pytest.approx(hand.pmos_vsg_at(trip, 1.2, 1.2), rel=1e-12)
+    assert hand.pmos_vsg_at(trip, width, 1.2) == pytest.approx(0.558, abs=5e-4)
+
+
+@pytest.mark.parametrize("width, narrow", [(2.0, False), (1.98, True)])
+def test_narrow_threshold_goes_by_finger_width(width, narrow):
+    m3 = Device("XM3", ("OUT", "VG", "VSS", "VSS"), "sg13_lv_nmos", w=width, l=0.13, ng=2, m=3)
+    finger = hand.nmos_current_ua(width / 2, 0.8, 0.6, 1.2, narrow=narrow)
+    assert hand.m3_trip_ua(m3, 0.8, 1.2) == pytest.approx(6 * finger, rel=1e-12)
+
+
+@pytest.mark.parametrize("name", ["bbics_p_no_m3.spice", "bbics_p_ratioed.spice", "missing.spice"])
+def test_bad_schematic_fails(name):
+    with pytest.raises((hand.HandError, SchematicError)):
+        hand.sensor_devices(CASES / name)
+    assert hand.main(["--values", str(CASES / "values.csv"), "--schematic", str(CASES / name)]) == 1
+
+
+def test_command_uses_every_finger():
+    assert hand.main(["--values", str(CASES / "values.csv"), "--schematic", str(CASES / "bbics_p_single.spice")]) == 0
+    assert hand.main(["--values", str(CASES / "values.csv"), "--schematic", str(CASES / "bbics_p_m3_m8.spice")]) == 1
