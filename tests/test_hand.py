@@ -117,7 +117,8 @@ def test_narrow_threshold_goes_by_finger_width(width, narrow):
     assert hand.m3_trip_ua(m3, 0.8, 1.2) == pytest.approx(6 * finger, rel=1e-12)
 
 
-@pytest.mark.parametrize("name", ["bbics_p_no_m3.spice", "bbics_p_ratioed.spice", "missing.spice"])
+@pytest.mark.parametrize("name", ["bbics_p_no_m3.spice", "bbics_p_ratioed.spice", "bbics_p_ratioed_m2.spice",
+                                  "missing.spice"])
 def test_bad_schematic_fails(name):
     with pytest.raises((hand.HandError, SchematicError)):
         hand.sensor_devices(CASES / name)

@@ -41,7 +41,7 @@ def test_m3_fingers_give_eight_single_trip_currents(threshold, name):
     assert let == pytest.approx(parts["bp_cap_ff"] * swing / (strike.CHARGE_PER_LET * 1e15), rel=1e-12)
 
 
-@pytest.mark.parametrize("name", ["bbics_p_no_m3.spice", "bbics_p_ratioed.spice"])
+@pytest.mark.parametrize("name", ["bbics_p_no_m3.spice", "bbics_p_ratioed.spice", "bbics_p_ratioed_m2.spice"])
 def test_bad_sensor_schematic_fails(threshold, name):
     with pytest.raises(hand.HandError):
         threshold(name)
