@@ -352,6 +352,16 @@ def parameter(text, key):
     return float(match.group(1)) * scale
 
 
+def multiplier(line):
+    """An element's m, 1 when it has none; m must be a whole number of at least 1."""
+    if not re.search(r"\bm=", line):
+        return 1
+    copies = parameter(line, "m")
+    if copies < 1 or copies != int(copies):
+        raise StrikeError(f"m must be a whole number of at least 1 in: {line.strip()}")
+    return int(copies)
+
+
 def bp_capacitance_ff(netlist, size):
     """First-order parts of BP's capacitance: wiring, gates of M1 and M2, junctions on BP, well diode.
 
@@ -366,19 +376,20 @@ def bp_capacitance_ff(netlist, size):
         words = line.split()
         if not words:
             continue
+        copies = multiplier(line)
         if words[0][0] in "Cc" and len(words) >= 4 and bp in words[1:3]:
-            wiring += parameter(f"c={words[3]}", "c") * 1e15
+            wiring += copies * parameter(f"c={words[3]}", "c") * 1e15
         elif words[0][0] in "Xx" and "sg13_lv_pmos" in words:
             drain, gate, source, bulk = words[1:5]
             width, length = parameter(line, "w") * 1e6, parameter(line, "l") * 1e6
             if gate == bp:
-                gates += hand.gate_cap_ff(width, length)
+                gates += copies * hand.gate_cap_ff(width, length)
             if bulk == bp:
-                junctions += hand.junction_cap_ff((parameter(line, "ad") + parameter(line, "as")) * 1e12)
+                junctions += copies * hand.junction_cap_ff((parameter(line, "ad") + parameter(line, "as")) * 1e12)
             else:
                 for terminal, key in ((drain, "ad"), (source, "as")):
                     if terminal == bp:
-                        junctions += hand.junction_cap_ff(parameter(line, key) * 1e12)
+                        junctions += copies * hand.junction_cap_ff(parameter(line, key) * 1e12)
     if not (wiring or gates or junctions):
         raise StrikeError(f"the netlist has no capacitor or device on {bp}")
     return wiring, gates, junctions

@@ -892,3 +892,19 @@ def test_widening_from_never():
     assert strike.widening_from({1.515: 4.75, 2: 0.99}) == strike.DEAF
     assert strike.widening_from({}) == strike.DEAF
     assert strike.widening_from({2: 1.0}) == 2
+
+
+def test_bp_capacitance_counts_multipliers():
+    single = strike.bp_capacitance_ff((CASES / "bp_netlist.spice").read_text(), 10)
+    double = strike.bp_capacitance_ff((CASES / "bp_netlist_m2.spice").read_text(), 10)
+
+    # Cw1 and M1 counted twice: M1's gate and its drain-side junction on BP
+    assert double[0] - single[0] == close(0.085)
+    assert double[1] - single[1] == close(single[1] / 2)
+    assert double[2] - single[2] == close(hand.P_JUNCTION_FF_PER_UM2 * 0.408)
+
+
+@pytest.mark.parametrize("value", ["0", "1.5", "-2", "x"])
+def test_bad_multiplier_fails(value):
+    with pytest.raises(StrikeError):
+        strike.multiplier(f"X1 a b c d sg13_lv_pmos w=1u l=0.13u m={value}")
