@@ -1,0 +1,14 @@
+* audit case: PSBBICS_P with the stretcher M4 to M7 drawn flat (no PSTR) and the widths of M4
+* and M5 exchanged: breaks W_M4 = W_M7, W_M5 = W_M6 and W_M5 > W_M4
+.subckt BBICS_P BP VG OUT VDD VSS
+XM1 BP BP VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
+XM2 OUT BP VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
+XM3 OUT VG VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+.ends BBICS_P
+.subckt PSBBICS_P BP VG SENSE OUT VDD VSS
+XSENSOR BP VG SENSE VDD VSS BBICS_P
+XM4 N1 SENSE VDD VDD sg13_lv_pmos w=4u l=0.13u ng=5
+XM5 N1 SENSE VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XM6 OUT N1 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=5
+XM7 OUT N1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+.ends PSBBICS_P

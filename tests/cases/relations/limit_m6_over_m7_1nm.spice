@@ -1,0 +1,7 @@
+* XM6 only 1 nm wider than XM7 (XM5 1.5 nm wider than XM4): breaks W_M6 > W_M7 alone
+.subckt PSTR A Y VDD VSS
+XM4 N1 A VDD VDD sg13_lv_pmos w=0.1495u l=0.13u
+XM5 N1 A VSS VSS sg13_lv_nmos w=0.151u l=0.13u
+XM6 Y N1 VDD VDD sg13_lv_pmos w=0.151u l=0.13u
+XM7 Y N1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+.ends PSTR

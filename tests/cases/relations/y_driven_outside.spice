@@ -1,0 +1,11 @@
+* PSTR right, but the cell that uses it adds a PMOS XM8 from OUT (PSTR's Y) to VDD, gate on SENSE
+.subckt PSTR A Y VDD VSS
+XM4 N1 A VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XM5 N1 A VSS VSS sg13_lv_nmos w=4u l=0.13u ng=5
+XM6 Y N1 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=5
+XM7 Y N1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+.ends PSTR
+.subckt TOP SENSE OUT VDD VSS
+XSTRETCH SENSE OUT VDD VSS PSTR
+XM8 OUT SENSE VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+.ends TOP
