@@ -49,7 +49,11 @@ strong NMOS (M5), the second a strong PMOS (M6) and a weak NMOS (M7). A high pul
 pulls N1 down fast and Y up fast, but the trailing edge goes through the two weak devices,
 so the pulse leaves wider than it came. The widths must keep W_M4 = W_M7, W_M5 = W_M6,
 W_M5 > W_M4 and W_M6 > W_M7, which ``python -m mesa_bulk relations schematics/*.spice``
-checks on every schematic that contains PSTR. ``make check`` runs it.
+checks on every schematic that contains a stretcher, whether as PSTR or drawn flat as two
+inverters in series from a port. The devices get their roles from their connections, not
+their names, parallel devices add, and a stray device on N1 or Y fails the check. Note that
+a plain two-inverter buffer starting at a port is taken as a stretcher too, and fails.
+``make check`` runs it.
 
 We start from the paper's sizes: M4 and M7 at 0.15/0.13, M5 and M6 at 4/0.13. The 4 um
 devices are five fingers of 0.8 um, and the 0.15 um devices get a dog-bone diffusion, so

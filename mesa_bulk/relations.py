@@ -1,31 +1,9 @@
 """Width relations of the pulse stretcher in every schematic that holds one.
 
-The stretcher is two static inverters in series: M4 (PMOS) and M5 (NMOS) from A to N1,
-M6 (PMOS) and M7 (NMOS) from N1 to Y. The specification asks W_M4 = W_M7, W_M5 = W_M6,
-W_M5 > W_M4 and W_M6 > W_M7.
-
-A stretcher is found in two ways, in every subcircuit and then carried up through each
-instance of it:
-
-* a subcircuit called PSTR is one, with its ports A, Y, VDD and VSS; N1 is the one internal
-  net that the devices gated by A drive or that gates the devices on Y;
-* among the devices of any subcircuit, flattened, two cascaded inverters A -> N1 -> Y on the
-  nets VDD and VSS are one when A is a port of that subcircuit or is not itself driven by an
-  inverter (so the first two inverters of a chain, never a later pair), and when neither
-  inverter belongs to a stretcher already found in an instance. A single inverter, such as
-  INV_MB and the slices' monitored inverters, is never one.
-
-Devices take their roles from their connections alone, never from their names: M4 is a PMOS
-with its gate on A and its channel from N1 to VDD, M5 an NMOS with its gate on A from N1 to
-VSS, M6 a PMOS with its gate on N1 from Y to VDD, M7 an NMOS with its gate on N1 from Y to
-VSS (drain and source either way round). A role's width is the sum over its devices of w
-times m (w is the total width across the ng fingers). Any other device with a terminal on
-N1, or its drain, source or bulk on Y, is a failure named in the message; a gate on Y is a
-load and allowed. Each of the checked schematics is flattened from its top subcircuits, so a
-device added beside the stretcher in a cell that uses it is seen too.
-
-PSTR and PSBBICS_P must each hold exactly one stretcher; a PSBBICS_P drawn so that no
-stretcher can be found in it fails rather than passing as N/A.
+We find a stretcher as a subcircuit called PSTR or, after flattening, as two inverters in
+series from a port (A -> N1 -> Y), and give M4 to M7 their roles by their connections alone,
+never by their names. Parallel devices add, and any other device on N1, or with its drain,
+source or bulk on Y, fails the check.
 """
 
 import sys
