@@ -134,8 +134,47 @@ to the substrate, so BP has less capacitance than on silicon. The bench is there
 pessimistic side, because the same edge charge then moves BP further.
 
 NEIGHBOURS_SLICE10 is a DRC fixture, built from the kit's GDS at run time and never shipped.
-It holds four copies of SLICE10_PSBBICS_P, with sg13g2_dlhq_1, sg13g2_slgcp_1,
-sg13g2_o21ai_1 and sg13g2_nor2b_1 against both sides in both flips, and kit rows of the
-same cells above and below. The first build of that fixture showed that PSTR's PMOS implant
-stopped 0.32 um short of the cell's right edge, where a kit cell's own implant reaching
-0.07 um past its edge left a pSD.b gap. PSTR now runs that implant on to its edge.
+It is 126.72 x 143.64 um and holds sixteen copies of SLICE10_PSBBICS_P on ten row pairs,
+with two kit rows between neighbouring pairs. The kit cells are sg13g2_dlhq_1,
+sg13g2_slgcp_1, sg13g2_o21ai_1 and sg13g2_nor2b_1. At R0 the island end of a slice is its
+left edge (SLICE_END) and the sensor end its right edge (PSBBICS_P).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row pairs, from the bottom
+     - Slices, from the left
+     - Kit cell against both ends
+   * - 1 to 4
+     - R0
+     - one kit cell in each pair, in the order above, R0 in the lower row and R180 in the
+       upper row
+   * - 5 to 8
+     - R0
+     - the same cells, MY in the lower row and MX in the upper row
+   * - 9
+     - R0, MY, R0, R0
+     - none
+   * - 10
+     - R0, R180, R0, MX
+     - none
+
+A slice has VSS on both outer edges in all four orientations, so a block can place it R0,
+MY, MX or R180 on a row pair whose outer rails are VSS. Beside a kit cell, a slice in any
+other orientation is the mirror image of an R0 slice beside a mirrored kit cell. Row pairs
+1 to 8 therefore cover every kit cell at both ends, in both orientations of the lower row
+and both of the upper row. Row pairs 9 and 10 abut sensor end to sensor end, island end to
+island end and sensor end to island end, in 9 with both sensors in the lower row and in 10
+with the sensors in opposite rows.
+
+The kit rows are filled from the left over the slices of the wider neighbouring pair. The
+upright row takes R0 and MY, the mirrored row MX and R180. Each pass takes the four cells in
+the order above, each in both orientations, and skips a cell that no longer fits, and the
+passes repeat until nothing fits. Over a single slice that gives sg13g2_dlhq_1 twice,
+sg13g2_o21ai_1 twice and one sg13g2_nor2b_1, so sg13g2_slgcp_1 lies above or below a slice
+only in the four kit rows around row pair 9. No kit row lies below row pair 1 or above row
+pair 10.
+
+The first build of the fixture showed that PSTR's PMOS implant stopped 0.32 um short of the
+cell's right edge, where a kit cell's own implant reaching 0.07 um past its edge left a
+pSD.b gap. PSTR now runs that implant on to its edge.
