@@ -94,9 +94,10 @@ First review
        1.74 um of PWell, under NW.b1
      - routed DRC depends on placement
      - The side margin is NW.b1 + 0.30 um, rounded up to whole sites
-     - ``signoff run`` drc item NEIGHBOURS_SLICE10 (four kit cells against both sides in
-       both flips and in rows above and below). Its first build found a pSD.b gap at
-       PSTR's right edge, fixed as described in the slice template
+     - ``signoff run`` drc item NEIGHBOURS_SLICE10 (four kit cells against both ends of a
+       slice in all four flips, slices beside each other in every pairing of their ends,
+       and kit rows above and below, as the slice template lists). Its first build found a
+       pSD.b gap at PSTR's right edge, fixed as described in the slice template
    * - 9
      - KLayout catches an exception in a PCell's produce step and returns a cell that
        holds only the error text, so run.py wrote a file and exited 0 for bad input
