@@ -4,6 +4,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -163,6 +164,14 @@ def test_pulse_high_for_the_whole_run_fails():
     times = np.array([0, 1, 2, 3, 4]) * NS
     with pytest.raises(StrikeError, match="starts above"):
         strike.pulse_width(times, [1.2, 1.2, 1.2, 1.2, 1.2], 0.6)
+
+
+@pytest.mark.parametrize("name, message", [("pulse_second_rise", "3 times"), ("pulse_high_throughout", "starts above")])
+def test_audit_pulses_fail(name, message):
+    # pulse_width read 1 ns and 0 for these
+    case = json.loads((CASES / f"{name}.json").read_text())
+    with pytest.raises(StrikeError, match=message):
+        strike.pulse_width(np.array(case["times_ns"]) * NS, case["values_v"], case["level_v"])
 
 
 def test_second_pulse_fails():
@@ -801,9 +810,9 @@ def fake_corner(monkeypatch):
 def test_fake_corner_figures(tmp_path, fake_corner):
     bench = FakeSlices(tmp_path)
     figures = fake_corner(bench)
+    assert figures["threshold_bracket_ok"] == 1.0
     for size, threshold in bench.thresholds.items():
         assert threshold <= figures[f"threshold_let_n{size}"] <= threshold * 1.0034
-    assert figures["threshold_bracket_ok"] == 1.0
     assert figures["width_meas_error_ps"] < 0.01
     assert figures["charge_error_pct"] < 0.01
     assert figures["width_drop_ps"] == 0.0
@@ -882,9 +891,11 @@ def test_fake_corner_bracket_fails_a_high_threshold(tmp_path, fake_corner, monke
 
 
 def test_widening_from_takes_the_last_unbroken_run():
-    # the audit's near margins at 1.01, 1.03 and 1.1 times a threshold of 1.5
-    margins = {1.515: 4.75, 1.545: -3.25, 1.65: 49.75, 2: 80.0, 4: 120.0}
-    assert strike.widening_from(margins) == 1.65
+    # the audit's near margins at 1.01, 1.03 and 1.1 times a threshold of 1.5, which read 1.515
+    case = json.loads((CASES / "near_margins.json").read_text())
+    margins = {float(let): margin for let, margin in case["margins_ps"].items()}
+    assert strike.widening_from(margins) == case["widening_from"]
+    assert strike.widening_from(dict(margins, **{2: 80.0, 4: 120.0})) == case["widening_from"]
     assert strike.widening_from({1.515: 4.75, 1.545: 3.25, 1.65: 49.75}) == 1.515
 
 
@@ -908,3 +919,29 @@ def test_bp_capacitance_counts_multipliers():
 def test_bad_multiplier_fails(value):
     with pytest.raises(StrikeError):
         strike.multiplier(f"X1 a b c d sg13_lv_pmos w=1u l=0.13u m={value}")
+
+
+# planted bugs in the figure code, each caught by the fake-bench tests
+
+MUTATIONS = {"meas_error_min": "width_meas_error_ps", "charge_error_min": "charge_error_pct",
+             "stretch_margin_max": "stretch_margin_ps", "bisection_reports_low": "threshold_bracket_ok"}
+
+
+@pytest.mark.parametrize("name, figure", MUTATIONS.items())
+def test_planted_bug_fails_the_fake_corner(tmp_path, name, figure):
+    root = Path(__file__).resolve().parent.parent
+    shutil.copytree(root / "mesa_bulk", tmp_path / "mesa_bulk", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(root / "tests", tmp_path / "tests", ignore=shutil.ignore_patterns("__pycache__"))
+    patch = CASES / "mutations" / f"{name}.patch"
+    assert patch.read_text().startswith("Deliberate test bug")
+    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=tmp_path, check=True)
+
+    # the copy, not the installed package, is what the run imports
+    where = subprocess.run([sys.executable, "-c", "import mesa_bulk.strike as s; print(s.__file__)"],
+                           cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert Path(where.stdout.strip()) == tmp_path / "mesa_bulk" / "strike.py"
+    result = subprocess.run([sys.executable, "-m", "pytest", "-q", "--tb=short", "-p", "no:cacheprovider",
+                             "tests/test_strike.py", "-k", "fake_corner and not planted"],
+                            cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 1, result.stdout[-2000:] + result.stderr[-2000:]
+    assert f'figures["{figure}"]' in result.stdout
