@@ -895,7 +895,7 @@ def test_widening_from_takes_the_last_unbroken_run():
     case = json.loads((CASES / "near_margins.json").read_text())
     margins = {float(let): margin for let, margin in case["margins_ps"].items()}
     assert strike.widening_from(margins) == case["widening_from"]
-    assert strike.widening_from(dict(margins, **{2: 80.0, 4: 120.0})) == case["widening_from"]
+    assert strike.widening_from({**margins, 2: 80.0, 4: 120.0}) == case["widening_from"]
     assert strike.widening_from({1.515: 4.75, 1.545: 3.25, 1.65: 49.75}) == 1.515
 
 
