@@ -235,3 +235,95 @@ of that review. Its later findings come with the parts that they concern.
      - ``make`` installs with pip's build isolation, and .ci/run runs exactly ``make`` and
        ``make check`` with an empty HOME after checking the tools
      - ``bash .ci/run`` on a clean clone, with the times in ``doc/ci_times.rst``
+
+Audit of the measurement code
+-----------------------------
+
+Our own checks and measurements were read again with small inputs (strike.py, hand.py,
+relations.py, schematic.py, bulk.py, tech.py and their tests, at commit e091ff7). Each row is
+an input that passed and should not have. The input is kept as a case in ``tests/cases`` and
+fails now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - The width-relation check found M4 to M7 by name. Pull-downs named the wrong way
+       round, an extra 4 um PMOS beside M4, and a flat PSBBICS_P with M4 and M5 exchanged
+       (N/A, exit 0) all passed
+     - check fooled
+     - Devices take their roles from their connections, parallel widths add, a stray device
+       on N1 or Y fails, and a stretcher drawn flat is found as two inverters in series
+       from a port
+     - ``tests/cases/relations/names_swapped.spice``, ``extra_parallel_m4.spice`` and
+       ``flat_psbbics_p_swap.spice`` in ``tests/test_relations.py``, and the planted fault
+       pstr_m4_m5_swap_relations
+   * - A2
+     - ``pulse_width`` measured the first pulse only, read 1 ns for a second rise after the
+       fall and 0 for a waveform high throughout. The meas cross-check used rise=1 and
+       fall=1, so it agreed
+     - figure wrong, unseen
+     - A waveform must start below the level and cross it once each way. The meas side
+       takes the first and last crossings and the start value and fails the same way
+     - ``tests/cases/strike/pulse_second_rise.json`` and ``pulse_high_throughout.json``,
+       and an ngspice run of both measures on one and two pulses
+   * - A3
+     - With max and min exchanged in the figure code, every test still passed, because no
+       test ran ``corner()``
+     - checks untested
+     - A fake bench runs ``corner()`` without ngspice, with unequal values in both orders for
+       every worst-case pick. The charge test integrates the source's EXP waveform
+     - the planted bugs in ``tests/cases/strike/mutations``, each applied to a copy and
+       failing the fake-bench tests
+   * - A4
+     - The threshold bracket only struck at threshold / 1.02, which the bisection had
+       already seen quiet, so it could not fail
+     - check cannot fail
+     - A second run strikes at the reported threshold, where OUT must pass VDD/2
+     - ``tests/cases/strike/mutations/bisection_reports_low.patch`` (figure 0), and the
+       same with only SLICE10 reported low
+   * - A5
+     - No forward-biased LET read as LET 0. The widening LET was the first tested LET with
+       a margin, so margins of +4.75, -3.25 and +49.75 ps gave 1.01 times the threshold
+     - figure misread
+     - 1000 means never. Widening starts at the least tested LET from which every tested
+       margin holds
+     - ``tests/cases/strike/near_margins.json`` (1.1 times the threshold)
+   * - A6
+     - The hand values took M1's width without m and chose M3's narrow-channel threshold
+       by total width, so M1 at 0.6 um x 2 gave 0.633 V and M3 at 0.15 um x 8 gave
+       192.5 uA. The BP capacitance estimate ignored m as well
+     - hand check off for a re-sized cell
+     - Width is w x m, the narrow threshold goes with the finger width, and a ratioed
+       mirror is refused
+     - ``tests/cases/hand/bbics_p_m1_m2.spice`` (0.558 V), ``bbics_p_m3_m8.spice``
+       (162.3 uA) and ``tests/cases/strike/bp_netlist_m2.spice``
+   * - A7
+     - The crosscheck took the first row of values.csv, so a schematic row of 22.0 uA ahead
+       of a layout row of 60.0 uA passed
+     - check fooled
+     - Only netlist=layout rows count, and a missing column or a second layout row fails
+     - ``tests/cases/hand/schematic_first.csv`` and ``layout_first.csv``
+   * - A8
+     - A second PMOS written SG13_LV_PMOS with its bulk on VDD passed the bulk check
+     - check fooled
+     - Model names are matched without regard to case, and a device the check does not
+       know fails
+     - ``tests/cases/bulk/second_pmos_upper_case.spice`` and 16 more cases in
+       ``tests/test_bulk.py``
+   * - A10
+     - The kit-neighbour fixture had no MY kit cell in the lower row or MX in the upper
+       row beside a slice, and no slice beside another
+     - routed DRC depends on placement
+     - The fixture holds every flip of the kit cells at both ends and slices abutted in
+       every pairing of their ends (see the slice template)
+     - ``signoff run`` drc, lvs and pex items NEIGHBOURS_SLICE10, and
+       ``tests/test_neighbours.py``. Building it showed that 12 of 16 sensors in the
+       rest-current bench had a floating VG (ngspice's parameter substitution on a long
+       line), fixed by naming the node vgate, and the bound is now 200 nA

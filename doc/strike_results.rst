@@ -6,8 +6,9 @@ The strike bench (``python -m mesa_bulk.strike``) runs as the ``strike`` bench o
 figure below is post-layout. All figures here come from one ``signoff run`` on a clean
 clone of commit ae4dc4a (8 cores), read from that run's
 ``build/signoff/mesa_bulk/spec/values.csv`` and the figures that the bench printed to its
-``command.log`` at each corner. The paper's Spectre figures are given for comparison only
-and are never pass marks.
+``command.log`` at each corner. A second ``signoff run`` on a clean clone of commit 6fa2405,
+which added the run at each threshold, gave the same figures. The paper's Spectre figures
+are given for comparison only and are never pass marks.
 
 Bench
 -----
@@ -21,7 +22,7 @@ island's drawn area and perimeter, because Magic's extraction leaves that juncti
 The largest time step is 1 ps and the run ends at 6 ns.
 
 One run strikes all three slices, each at its own LET, so a search step costs one run for
-all three. A corner takes 24 single-threaded ngspice runs of about 11 s each:
+all three. A corner takes 25 single-threaded ngspice runs of about 11 s each:
 
 .. list-table::
    :header-rows: 1
@@ -36,8 +37,9 @@ all three. A corner takes 24 single-threaded ngspice runs of about 11 s each:
      - bisection in log(LET), closing the bracket to 0.34 percent
    * - 6
      - the grid LETs 1, 2, 4, 10, 60 and 100, for widths, margins and the second measurements
-   * - 1
-     - each slice at its threshold divided by 1.02, which must stay quiet
+   * - 2
+     - each slice at its threshold divided by 1.02, which must stay quiet, and at its
+       threshold, where OUT must pass VDD/2
    * - 3
      - each slice at 1.01, 1.03 and 1.1 times its threshold, for the margin just above it
 
@@ -319,8 +321,8 @@ Second measurements
        near run
      - 0.0009 ps at most
    * - threshold
-     - one run at each threshold divided by 1.02
-     - every slice stays below VDD/2
+     - one run at each threshold divided by 1.02 and one at each threshold
+     - every slice stays below VDD/2 in the first and passes it in the second
    * - threshold of SLICE10
      - first-order hand value: the charge that pulls BP down far enough for M1 to carry
        the trip current
