@@ -3,7 +3,8 @@
 import klayout.db as db
 
 from ..pcells.geometry import snap_up, um
-from .common import Canvas, CellError, devices_of
+from ..tech import SITE_HEIGHT
+from .common import Canvas, CellError, drawn_devices, fit_grid, fit_width, length
 
 SITES = 5
 
@@ -14,6 +15,8 @@ PMOS_BOTTOM = 1.46
 BP_TRACK = 0.30            # Metal2 width, centred on M1's gate contact
 VG_Y = 2.20                # Metal3 track and the VG contact
 
+MODELS = {"M1": "sg13_lv_pmos", "M2": "sg13_lv_pmos", "M3": "sg13_lv_nmos"}
+
 
 def build():
     canvas = Canvas("BBICS_P", SITES)
@@ -21,13 +24,42 @@ def build():
     return canvas
 
 
+def check(devices, rules):
+    """Refuse the sizes that this fixed placement cannot draw; the gate lengths are checked in draw."""
+    m1, m2, m3 = devices["M1"], devices["M2"], devices["M3"]
+    for device in (m1, m2, m3):
+        if device.ng != 1:
+            raise CellError(f"BBICS_P: {device.name} has ng={device.ng}, but the layout draws every device "
+                            f"as one finger")
+    if (m1.w, m1.l) != (m2.w, m2.l):
+        raise CellError(f"BBICS_P: {m1.name} and {m2.name} are drawn as one two-finger strip, so their sizes "
+                        f"must be equal, not w = {m1.w:g} and {m2.w:g} um, l = {m1.l:g} and {m2.l:g} um")
+    bone = rules.Cnt_a + 2 * rules.Cnt_c
+
+    # mirror, under the VDD tie
+    pair = f"{m1.name} and {m2.name}"
+    width = um(m1.w)
+    fit_grid("BBICS_P", m1, width, "the BP, VDD and OUT columns end halfway up the mirror", pair)
+    fit_width("BBICS_P", m1, width, least=bone, subject=pair,
+              why="needs no dog-bone diffusion, whose wider columns the mirror's wiring does not follow")
+    tie_bottom = um(SITE_HEIGHT) - bone // 2
+    most = tie_bottom - um(rules.tech.rule("pSD.d1")) - rules.pSD_i - um(PMOS_BOTTOM)
+    fit_width("BBICS_P", m1, width, most=most, why="keeps the mirror's implant pSD.d1 from the VDD tie",
+              subject=pair)
+
+    # M3 only fits as a dog-bone, whose wider gap keeps its gate Gat.d from M2's diffusion
+    width = um(m3.w)
+    fit_grid("BBICS_P", m3, width, "its dog-bone channel is centred on the contact pads")
+    fit_width("BBICS_P", m3, width, most=bone - 10,
+              why=f"has a dog-bone diffusion, whose wider gate spacing keeps its gate Gat.d from {m2.name}")
+
+
 def draw(canvas):
     """Draw the cell into a canvas or a view of one."""
-    devices = devices_of("BBICS_P")
-    m1, m2, m3 = devices["M1"], devices["M2"], devices["M3"]
-    if m1.w != m2.w or m1.l != m2.l or m1.ng != 1 or m2.ng != 1 or m3.ng != 1:
-        raise CellError("BBICS_P: the layout wants M1 and M2 alike and every device as one finger")
     rules = canvas.rules
+    devices = drawn_devices("BBICS_P", MODELS, rules)
+    m1, m2, m3 = devices["M1"], devices["M2"], devices["M3"]
+    check(devices, rules)
     width, height = canvas.width, canvas.height
     half = rules.Cnt_a // 2
     canvas.rails()
@@ -40,8 +72,6 @@ def draw(canvas):
     narrow = um(m3.w) < bone
     n_top = n_y + max(um(m3.w), bone)
     well_bottom = n_top + rules.NW_d
-    if p_y - rules.NW_c < well_bottom:
-        raise CellError("BBICS_P: PMOS row too close to M3")
     canvas.rect("NWell", 0, well_bottom, width, height)
     canvas.place("mos_strip", {"type": "sg13_lv_pmos", "w": m1.w, "l": m1.l, "nf": 2, "bulk": "VDD",
                                "gate": "bottom"}, p_x, p_y)
@@ -82,8 +112,13 @@ def draw(canvas):
     extend = (vg_y - half - rules.Cnt_d) - (channel + um(m3.w) + rules.Gat_c)
     canvas.place("mos_strip", {"type": "sg13_lv_nmos", "w": m3.w, "l": m3.l, "nf": 1, "bulk": "VSS",
                                "gate": "top", "extend": extend * 1e-3, "grow": "gate"}, m3_left, channel)
-    if s3 + half + rules.Cnt_c + rules.Act_b // 2 > width:
-        raise CellError("BBICS_P: M3 does not fit the cell width")
+    # M3's source moves right by twice M1's gate length and once its own
+    over = s3 + half + rules.Cnt_c + rules.Act_b // 2 - width
+    if over > 0:
+        lengths = 2 * um(m1.l) + um(m3.l)
+        raise CellError(f"BBICS_P: {m1.name} and {m2.name} at l = {m1.l:g} um with {m3.name} at l = {m3.l:g} um "
+                        f"put {m3.name}'s diffusion within half of Act.b of the right edge; twice the mirror's l "
+                        f"plus {m3.name}'s must be at most {length(lengths - over)} um, not {length(lengths)} um")
 
     # VG: poly contact over M3's gate, stacked up to the Metal3 track
     canvas.rect("GatPoly", min(gate_left, contact_x - half - rules.Cnt_d), vg_y - half - rules.Cnt_d,

@@ -19,19 +19,94 @@ class CellError(RuntimeError):
     pass
 
 
-def devices_of(cell_name):
-    """Device sizes of a cell, keyed by device name without its X prefix."""
+def subcircuit_of(cell_name):
     path = SCHEMATICS / f"{cell_name}.spice"
     subcircuits = read_schematic(path)
     if cell_name not in subcircuits:
         raise CellError(f"{path} has no subcircuit {cell_name}")
+    return subcircuits[cell_name]
+
+
+def devices_of(cell_name):
+    """Device sizes of a cell, keyed by device name without its X prefix."""
     return {device.name[1:] if device.name[:1] in "xX" else device.name: device
-            for device in subcircuits[cell_name].devices}
+            for device in subcircuit_of(cell_name).devices}
 
 
 def ports_of(cell_name):
-    path = SCHEMATICS / f"{cell_name}.spice"
-    return read_schematic(path)[cell_name].ports
+    return subcircuit_of(cell_name).ports
+
+
+def drawn_devices(cell_name, models, rules):
+    """Devices of a cell, refused unless they are exactly the ones its layout draws.
+
+    models gives the model of every device that the layout draws, by name without X.
+    """
+    devices = devices_of(cell_name)
+    for name in models:
+        if name not in devices:
+            raise CellError(f"{cell_name}: the schematic has no X{name}, which the layout draws")
+    for name, device in devices.items():
+        if name not in models:
+            raise CellError(f"{cell_name}: the layout draws no {device.name}, which the schematic holds")
+        if device.model != models[name]:
+            raise CellError(f"{cell_name}: {device.name} must be a {models[name]}, not {device.model}")
+        # signoff's LVS multiplies by m, but every generator draws a device once
+        if device.m != 1:
+            raise CellError(f"{cell_name}: {device.name} has m={device.m}, but the layout draws each device "
+                            f"once (give fingers with ng)")
+        if um(device.w) % (5 * device.ng) or um(device.l) % 5:
+            raise CellError(f"{cell_name}: {device.name} at w = {device.w:g} um, l = {device.l:g} um in "
+                            f"{device.ng} finger{'s' if device.ng > 1 else ''} puts a finger off the 5 nm grid")
+        fit_width(cell_name, device, um(device.w) // device.ng, least=rules.Act_a, why="Act.a allows")
+        if um(device.l) < rules.Gat_a:
+            raise CellError(f"{cell_name}: {device.name} at l = {device.l:g} um is under Gat.a "
+                            f"({length(rules.Gat_a)} um)")
+    return devices
+
+
+def drawn_instances(cell_name, subcells):
+    """Refuse a schematic whose subcircuit holds other than the given subcells, one each."""
+    subcircuit = subcircuit_of(cell_name)
+    if subcircuit.devices:
+        raise CellError(f"{cell_name}: the layout draws no {subcircuit.devices[0].name}, which the schematic holds")
+    found = sorted(instance.subckt.upper() for instance in subcircuit.instances)
+    if found != sorted(name.upper() for name in subcells):
+        held = ", ".join(found) or "nothing"
+        wanted = ", ".join(subcells) or "nothing"
+        raise CellError(f"{cell_name}: the schematic instantiates {held}, but the layout draws {wanted}")
+
+
+def length(value):
+    """A length in database units, as um for a message."""
+    return f"{value * DBU:.3f}".rstrip("0").rstrip(".")
+
+
+def described(device, width, subject=None):
+    subject = subject or device.name
+    if device.ng == 1:
+        return f"{subject} at w = {device.w:g} um {'are' if ' and ' in subject else 'is'}"
+    return f"{subject} at w = {device.w:g} um in {device.ng} fingers has {length(width)} um fingers,"
+
+
+def fit_width(cell_name, device, width, least=None, most=None, why="", subject=None):
+    """Refuse a device's width, or finger width, outside least..most (database units).
+
+    why completes 'the narrowest that' or 'the widest that' in the message, and subject
+    names a pair of devices drawn alike.
+    """
+    text = described(device, width, subject)
+    if least is not None and width < least:
+        raise CellError(f"{cell_name}: {text} under {length(least)} um, the narrowest that {why}")
+    if most is not None and width > most:
+        raise CellError(f"{cell_name}: {text} over {length(most)} um, the widest that {why}")
+
+
+def fit_grid(cell_name, device, width, why, subject=None):
+    """Refuse a width off the 10 nm grid where the layout halves it."""
+    if width % 10:
+        raise CellError(f"{cell_name}: {described(device, width, subject)} off the 10 nm grid, which the "
+                        f"layout needs because {why}")
 
 
 class Canvas:

@@ -1,7 +1,8 @@
 """INV_MB layout: an inverter whose NWell island is the pin BP."""
 
-from ..pcells.geometry import snap_up, um
-from .common import Canvas, devices_of
+from ..pcells.geometry import contact_row, snap_up, um
+from ..tech import SITE_HEIGHT
+from .common import Canvas, CellError, drawn_devices, fit_grid, fit_width, length
 
 SITES = 4
 
@@ -10,7 +11,10 @@ ACTIV_LEFT = 0.31
 NMOS_BOTTOM = 0.50
 PMOS_BOTTOM = 1.90
 TAP_LEFT = 1.38
+TIE_INSET = 0.06           # BP tie ends, inside the PMOS's extent in y
 BP_TRACK = (2.31, 2.61)
+
+MODELS = {"MN": "sg13_lv_nmos", "MP": "sg13_lv_pmos"}
 
 
 def build():
@@ -19,11 +23,59 @@ def build():
     return canvas
 
 
+def check(devices, rules):
+    """Refuse the sizes that this fixed placement cannot draw."""
+    nmos, pmos = devices["MN"], devices["MP"]
+    for device in (nmos, pmos):
+        if device.ng != 1:
+            raise CellError(f"INV_MB: {device.name} has ng={device.ng}, but the layout draws one finger")
+    if nmos.l != pmos.l:
+        raise CellError(f"INV_MB: {nmos.name} and {pmos.name} share one gate line, so their l must be equal, "
+                        f"not {nmos.l:g} and {pmos.l:g} um")
+
+    # gate length, against the BP tie right of the PMOS
+    strip = 2 * (rules.Cnt_c + rules.Cnt_a + rules.Cnt_f)
+    space = max(rules.Act_b, rules.pSD_c + um(rules.tech.rule("pSD.d1")))
+    longest = um(TAP_LEFT) - space - um(ACTIV_LEFT) - strip
+    if um(nmos.l) > longest:
+        raise CellError(f"INV_MB: {nmos.name} and {pmos.name} at l = {nmos.l:g} um are over {length(longest)} um, "
+                        f"the longest that keeps the PMOS diffusion and implant clear of the BP tie")
+
+    # NMOS
+    width = um(nmos.w)
+    fit_grid("INV_MB", nmos, width, "the gate contact is centred between the NMOS and the PMOS")
+    fit_width("INV_MB", nmos, width, least=2 * (rules.Cnt_a + rules.Cnt_c) + rules.Cnt_b,
+              why="holds two contacts a column (a lone contact's Metal1, grown to M1.d, comes within M1.b "
+                  "of the VSS rail)")
+    fit_width("INV_MB", nmos, width, most=um(PMOS_BOTTOM) - rules.NW_c - rules.NW_d - um(NMOS_BOTTOM),
+              why="keeps NW.d from the BP island")
+
+    # PMOS: its BP tie must reach the Via1 landing under the BP track, and its implant must
+    # keep pSD.b from the PMOS of the mirrored row above in a slice
+    landing = (um(BP_TRACK[0]) + um(BP_TRACK[1])) // 2 - rules.V1_a // 2 - rules.V1_c1
+
+    def tie_reaches(width):
+        tie = width - 2 * um(TIE_INSET)
+        if tie < rules.Cnt_a + 2 * rules.Cnt_c:
+            return False
+        top = um(PMOS_BOTTOM) + um(TIE_INSET) + contact_row(tie, rules)[-1] + rules.Cnt_a // 2 + rules.M1_c1
+        return top >= landing
+
+    width = um(pmos.w)
+    if not tie_reaches(width):
+        least = next((value for value in range(width, um(SITE_HEIGHT), 5) if tie_reaches(value)), um(SITE_HEIGHT))
+        fit_width("INV_MB", pmos, width, least=least, why="has a BP tie long enough to reach the BP track's Via1")
+    most = um(SITE_HEIGHT) - um(PMOS_BOTTOM) - rules.pSD_i - rules.pSD_b // 2
+    fit_width("INV_MB", pmos, width, most=most,
+              why="keeps pSD.b between its implant and the one of a mirrored row above")
+
+
 def draw(canvas):
     """Draw the cell into a canvas or a view of one."""
-    devices = devices_of("INV_MB")
-    nmos, pmos = devices["MN"], devices["MP"]
     rules = canvas.rules
+    devices = drawn_devices("INV_MB", MODELS, rules)
+    nmos, pmos = devices["MN"], devices["MP"]
+    check(devices, rules)
     width, height = canvas.width, canvas.height
     canvas.rails()
 

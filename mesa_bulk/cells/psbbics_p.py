@@ -5,7 +5,8 @@ import klayout.db as db
 from ..pcells.geometry import um
 from ..tech import SITE_WIDTH
 from . import bbics_p, pstr
-from .common import Canvas
+from .common import Canvas, drawn_instances
+
 
 def sites():
     return bbics_p.SITES + pstr.sites()
@@ -19,6 +20,7 @@ def build():
 
 def draw(canvas):
     """Draw the cell into a canvas or a view of one."""
+    drawn_instances("PSBBICS_P", ("BBICS_P", "PSTR"))
     sensor = bbics_p.draw(canvas.view(bbics_p.SITES))
     offset = bbics_p.SITES * um(SITE_WIDTH)
     stretcher = pstr.draw(canvas.view(pstr.sites(), x=offset))

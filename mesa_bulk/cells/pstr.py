@@ -2,9 +2,9 @@
 
 import math
 
-from ..pcells.geometry import snap_up, um
-from ..tech import SITE_WIDTH
-from .common import Canvas, CellError, devices_of
+from ..pcells.geometry import Rules, snap_up, um
+from ..tech import SITE_HEIGHT, SITE_WIDTH
+from .common import Canvas, CellError, drawn_devices, fit_grid, fit_width, length
 
 # placement, in um from the cell's lower left
 FIRST_LEFT = 0.40          # diffusion of the first stage's wide device
@@ -13,6 +13,8 @@ PMOS_BOTTOM = 1.94
 GAP_TRACK = (1.52, 1.72)   # Metal2, between the rows of devices
 ROW_TRACK = (2.24, 2.44)   # Metal2, over the PMOS row
 STAGE_SPACE = 0.21         # from the first stage's row track to the N1 jog
+
+MODELS = {"M4": "sg13_lv_pmos", "M5": "sg13_lv_nmos", "M6": "sg13_lv_pmos", "M7": "sg13_lv_nmos"}
 
 
 def columns(left, w, l, nf, rules):
@@ -71,20 +73,91 @@ def stages(devices):
     for pmos, nmos in (("M4", "M5"), ("M6", "M7")):
         p, n = devices[pmos], devices[nmos]
         if (p.ng == 1) == (n.ng == 1):
-            raise CellError(f"PSTR: the layout wants one of {pmos} and {nmos} as one finger and the other "
-                            f"as an odd count of fingers")
+            raise CellError(f"PSTR: {p.name} and {n.name} form one stage, so one of them must be one finger and "
+                            f"the other an odd count of fingers, not ng = {p.ng} and {n.ng}")
         wide, narrow = (n, p) if n.ng > 1 else (p, n)
         if wide.ng % 2 == 0:
-            raise CellError(f"PSTR: {wide.name} wants an odd count of fingers")
+            raise CellError(f"PSTR: {wide.name} has ng={wide.ng}, but the wide device of a stage needs an odd "
+                            f"count of fingers")
         found.append((wide, narrow))
     return found
 
 
+def check(devices, rules):
+    """Refuse the sizes that the stage layouts cannot draw."""
+    found = stages(devices)
+    for wide, narrow in found:
+        if wide.l != narrow.l:
+            raise CellError(f"PSTR: {narrow.name} sits on a gate line of {wide.name}, so their l must be equal, "
+                            f"not {narrow.l:g} and {wide.l:g} um")
+    wide = found[1][0]
+    if wide.model.endswith("nmos"):
+        raise CellError(f"PSTR: {wide.name} has {wide.ng} fingers, but the second stage's wide device must be "
+                        f"its PMOS, which takes N1 on Metal2 and leaves a track for Y")
+    bone = rules.Cnt_a + 2 * rules.Cnt_c
+    half = rules.Cnt_a // 2
+    contact_y = (um(GAP_TRACK[0]) + um(GAP_TRACK[1])) // 2
+    n_row = um(PMOS_BOTTOM) - rules.NW_c - rules.NW_d - um(NMOS_BOTTOM)
+    tie_bottom = um(SITE_HEIGHT) - bone // 2
+    p_row = tie_bottom - um(rules.tech.rule("pSD.d1")) - rules.pSD_i - um(PMOS_BOTTOM)
+
+    # The NMOS row has no lower limit here, although below 0.77 um the well comes within NW.d
+    # of the NMOS of sg13g2_o21ai_1 abutting the right edge. The planted fault pstr_m4_m5_swap
+    # puts 0.3 um NMOS rows in both stages and must still build.
+    for wide, narrow in found:
+        finger = um(wide.w) // wide.ng
+        if wide.model.endswith("nmos"):
+            fit_width("PSTR", wide, finger, most=n_row, why="keeps NW.d from the PMOS well")
+            fit_width("PSTR", wide, finger, least=2 * (rules.Cnt_a + rules.Cnt_c) + rules.Cnt_b,
+                      why="holds two contacts a column (a lone contact's Metal1, grown to M1.d, comes within "
+                          "M1.b of the VSS rail)")
+
+            # the narrow PMOS's channel starts Gat.c above the input contact's poly, inside its dog-bone
+            poly_top = contact_y + half + rules.Cnt_d
+            most = bone - 2 * (poly_top + rules.Gat_c - um(PMOS_BOTTOM))
+            fit_width("PSTR", narrow, um(narrow.w), most=most,
+                      why="starts its channel Gat.c above the input contact's poly")
+            fit_grid("PSTR", narrow, um(narrow.w), "its dog-bone channel is centred on the contact pads")
+            continue
+
+        fit_grid("PSTR", wide, finger, "the PMOS sources and the NMOS drain meet the fingers halfway up")
+        fit_width("PSTR", wide, finger, most=p_row, why="keeps its implant pSD.d1 from the VDD tie")
+        fit_width("PSTR", wide, finger, least=bone,
+                  why="needs no dog-bone diffusion, which the stage's gate wiring does not follow")
+        fit_width("PSTR", narrow, um(narrow.w), most=n_row, why="keeps NW.d from the PMOS well")
+        if um(narrow.w) < bone:
+            fit_grid("PSTR", narrow, um(narrow.w), "its dog-bone channel is centred on the contact pads")
+
+            # A dog-bone NMOS's drain jog is wider than the PMOS drain column above it, and
+            # must reach that column's Via1 landing, or the two leave a Metal1 notch.
+            landing = (um(ROW_TRACK[0]) + um(ROW_TRACK[1])) // 2 - rules.V1_a // 2 - rules.V1_c1
+            fit_width("PSTR", wide, finger, least=2 * (landing - um(PMOS_BOTTOM)),
+                      why=f"brings the drain jog of the dog-bone {narrow.name} up to the Via1 landing of the last "
+                          f"PMOS drain")
+
+    # The second stage moves up to Act.b from the first in whichever row is tighter. When
+    # the NMOS rows decide, the PMOS implants can end up too close to merge and too far
+    # apart for pSD.b.
+    lefts, _ = plan(devices, rules)
+    first, second = (extents(wide, narrow, rules)[1] for wide, narrow in found)
+    gap = lefts[1] + second[0] - (lefts[0] + first[1]) - 2 * rules.pSD_c
+    if 0 < gap < rules.pSD_b:
+        p1, p2 = devices["M4"], devices["M6"]
+        raise CellError(f"PSTR: the implants of {p1.name} and {p2.name} come {length(gap)} um apart, under pSD.b "
+                        f"({length(rules.pSD_b)} um), where the NMOS rows place the second stage for l = "
+                        f"{p1.l:g} um in the first and {p2.l:g} um in the second")
+
+
+def checked_devices(rules):
+    devices = drawn_devices("PSTR", MODELS, rules)
+    check(devices, rules)
+    return devices
+
+
 def sites():
     """Width of PSTR in sites, from its schematic's devices."""
-    from ..pcells.geometry import Rules
-
-    return sites_for(devices_of("PSTR"), Rules())
+    rules = Rules()
+    return sites_for(checked_devices(rules), rules)
 
 
 def build():
@@ -95,11 +168,8 @@ def build():
 
 def draw(canvas):
     """Draw the cell into a canvas or a view of one."""
-    devices = devices_of("PSTR")
-    for name, kind in (("M4", "pmos"), ("M5", "nmos"), ("M6", "pmos"), ("M7", "nmos")):
-        if not devices[name].model.endswith(kind):
-            raise CellError(f"PSTR: {name} must be a {kind}")
     rules = canvas.rules
+    devices = checked_devices(rules)
     width, height = canvas.width, canvas.height
     canvas.rails()
     canvas.edge_tap("ptap1", "VSS", "bottom")
@@ -109,8 +179,6 @@ def draw(canvas):
     bone = rules.Cnt_a + 2 * rules.Cnt_c
     n_top = um(NMOS_BOTTOM) + max(max(um(devices[name].w / devices[name].ng), bone) for name in ("M5", "M7"))
     well_bottom = n_top + rules.NW_d
-    if um(PMOS_BOTTOM) - rules.NW_c < well_bottom:
-        raise CellError("PSTR: PMOS row too close to the NMOS row")
     canvas.rect("NWell", 0, well_bottom, width, height)
 
     # the stages, each with its input on a poly contact between the rows

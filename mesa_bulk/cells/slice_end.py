@@ -5,7 +5,7 @@ import math
 from ..pcells.geometry import Rules, snap_up, um
 from ..tech import SITE_WIDTH
 from . import inv_mb
-from .common import RAIL_WIDTH, Canvas, CellError
+from .common import RAIL_WIDTH, Canvas, CellError, drawn_instances
 
 ISLAND_SITES = 2
 KIT_SIDE_OVERHANG = 0.30   # NWell of sg13g2_dlhq_1 and sg13g2_slgcp_1 past their side edges
@@ -40,6 +40,7 @@ def draw(canvas, sensor_bp=None):
     The island is on the right, the separation on the left. sensor_bp, a (bottom, top)
     pair in um, makes the BP strap reach down to the sensor's BP track.
     """
+    drawn_instances("SLICE_END", ())
     rules = canvas.rules
     width, height = canvas.width, canvas.height
     row = height // 2
