@@ -117,8 +117,9 @@ def draw(canvas):
     if over > 0:
         lengths = 2 * um(m1.l) + um(m3.l)
         raise CellError(f"BBICS_P: {m1.name} and {m2.name} at l = {m1.l:g} um with {m3.name} at l = {m3.l:g} um "
-                        f"put {m3.name}'s diffusion within half of Act.b of the right edge; twice the mirror's l "
-                        f"plus {m3.name}'s must be at most {length(lengths - over)} um, not {length(lengths)} um")
+                        f"give {length(lengths)} um for twice the mirror's l plus {m3.name}'s, over "
+                        f"{length(lengths - over)} um, the most that keeps {m3.name}'s diffusion half of Act.b "
+                        f"inside the right edge")
 
     # VG: poly contact over M3's gate, stacked up to the Metal3 track
     canvas.rect("GatPoly", min(gate_left, contact_x - half - rules.Cnt_d), vg_y - half - rules.Cnt_d,
