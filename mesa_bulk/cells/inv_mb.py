@@ -11,7 +11,7 @@ ACTIV_LEFT = 0.31
 NMOS_BOTTOM = 0.50
 PMOS_BOTTOM = 1.90
 TAP_LEFT = 1.38
-TIE_INSET = 0.06           # BP tie ends, inside the PMOS's extent in y
+TIE_INSET = 0.06           # BP tie starts and ends this far inside the PMOS in y
 BP_TRACK = (2.31, 2.61)
 
 MODELS = {"MN": "sg13_lv_nmos", "MP": "sg13_lv_pmos"}

@@ -112,7 +112,7 @@ def check(devices, rules):
                       why="holds two contacts a column (a lone contact's Metal1, grown to M1.d, comes within "
                           "M1.b of the VSS rail)")
 
-            # the narrow PMOS's channel starts Gat.c above the input contact's poly, inside its dog-bone
+            # narrow PMOS, a dog-bone above the input contact
             poly_top = contact_y + half + rules.Cnt_d
             most = bone - 2 * (poly_top + rules.Gat_c - um(PMOS_BOTTOM))
             fit_width("PSTR", narrow, um(narrow.w), most=most,
