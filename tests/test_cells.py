@@ -261,12 +261,20 @@ def test_committed_schematics_draw(schematics, cell):
     drawn_as_schematic(build(cell), cell, schematics.path)
 
 
-# Known miss: a PSTR whose widest NMOS finger is under 0.77 um draws a well that comes
-# within NW.d of sg13g2_o21ai_1's NMOS in the kit-neighbour fixture, so it should be
-# refused. The generator cannot refuse it while the planted fault pstr_m4_m5_swap, which
-# has 0.3 um NMOS rows in both stages, must build for the strike bench to judge it.
-@pytest.mark.xfail(strict=True, reason="known miss: the NMOS row's floor for kit neighbours is not checked, "
-                                       "so that the fault pstr_m4_m5_swap still builds")
-def test_nmos_row_floor_for_kit_neighbours(schematics):
-    schematics.size("PSTR", "XM5", w="3.8u")
-    assert "XM5" in refusal("PSTR")
+def well_bottom(canvas):
+    region = db.Region(canvas.cell.begin_shapes_rec(canvas.layout.layer(31, 0)))
+    return min(polygon.bbox().bottom for polygon in region.each()) * canvas.layout.dbu
+
+
+@pytest.mark.parametrize("changes, bottom", [
+    pytest.param({"XM5": {"w": "3.8u"}}, 1.61, id="0.76um_fingers"),
+    pytest.param({"XM4": {"w": "4u", "ng": "5"}, "XM5": {"w": "0.15u", "ng": "1"}}, 1.61, id="m4_m5_exchanged"),
+    pytest.param({}, 1.61, id="shipped"),
+    pytest.param({"XM5": {"w": "4.1u"}}, 1.63, id="0.82um_fingers"),
+])
+def test_narrow_nmos_keeps_the_well_floor(schematics, changes, bottom):
+    # With 0.76 um fingers the well used to drop to 1.57 um, within NW.d of the NMOS of
+    # sg13g2_o21ai_1 abutting the right edge in the kit-neighbour fixture
+    for device, values in changes.items():
+        schematics.size("PSTR", device, **values)
+    assert well_bottom(build("PSTR")) == pytest.approx(bottom, abs=1e-6)

@@ -10,6 +10,7 @@ from .common import Canvas, CellError, drawn_devices, fit_grid, fit_width, lengt
 FIRST_LEFT = 0.40          # diffusion of the first stage's wide device
 NMOS_BOTTOM = 0.50
 PMOS_BOTTOM = 1.94
+WELL_FLOOR = 1.61
 GAP_TRACK = (1.52, 1.72)   # Metal2, between the rows of devices
 ROW_TRACK = (2.24, 2.44)   # Metal2, over the PMOS row
 STAGE_SPACE = 0.21         # from the first stage's row track to the N1 jog
@@ -101,9 +102,6 @@ def check(devices, rules):
     tie_bottom = um(SITE_HEIGHT) - bone // 2
     p_row = tie_bottom - um(rules.tech.rule("pSD.d1")) - rules.pSD_i - um(PMOS_BOTTOM)
 
-    # The NMOS row has no lower limit here, although below 0.77 um the well comes within NW.d
-    # of the NMOS of sg13g2_o21ai_1 abutting the right edge. The planted fault pstr_m4_m5_swap
-    # puts 0.3 um NMOS rows in both stages and must still build.
     for wide, narrow in found:
         finger = um(wide.w) // wide.ng
         if wide.model.endswith("nmos"):
@@ -178,7 +176,10 @@ def draw(canvas):
     # well for every PMOS, tied to VDD by the top tap
     bone = rules.Cnt_a + 2 * rules.Cnt_c
     n_top = um(NMOS_BOTTOM) + max(max(um(devices[name].w / devices[name].ng), bone) for name in ("M5", "M7"))
-    well_bottom = n_top + rules.NW_d
+
+    # A lower well would come within NW.d of the NMOS of a kit cell abutting the right edge
+    # (sg13g2_o21ai_1), so narrow NMOS rows keep it at the floor.
+    well_bottom = max(n_top + rules.NW_d, um(WELL_FLOOR))
     canvas.rect("NWell", 0, well_bottom, width, height)
 
     # the stages, each with its input on a poly contact between the rows
