@@ -155,6 +155,70 @@ Ports
 Every cell has VDD and VSS on its Metal1 rails. PSBBICS_P has BP and VG where BBICS_P has
 them.
 
+Size limits
+-----------
+
+The generators read every size from the schematic and draw it, or refuse it with one line
+that names the cell, the device and the limit, before anything is drawn. Each device must
+have m = 1 (fingers are given with ng), l of at least 0.13 um, fingers of at least 0.15 um on
+the 5 nm grid, and the schematic must hold exactly the devices that the layout draws. Widths
+that the layout halves must lie on the 10 nm grid. Beyond that:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Device
+     - Limit (um)
+     - What sets it
+   * - INV_MB
+     - XMN, XMP
+     - one finger each, equal l, l at most 0.18
+     - the shared gate line and the BP tie
+   * - INV_MB
+     - XMN
+     - 0.64 to 0.78
+     - two contacts a column, NW.d from the island
+   * - INV_MB
+     - XMP
+     - 0.57 to 1.425
+     - a BP tie that reaches the Via1 of the BP track, pSD.b to a mirrored row
+   * - BBICS_P
+     - XM1, XM2
+     - equal, one finger, 0.30 to 1.84
+     - one two-finger strip with no dog-bone, pSD.d1 from the VDD tie
+   * - BBICS_P
+     - XM3
+     - at most 0.29, and twice XM1's l plus XM3's at most 0.425
+     - a dog-bone diffusion, Gat.d from XM2, Act.b at the right edge
+   * - PSTR
+     - each stage
+     - one device of one finger and one of an odd count of 3 or more, equal l; the
+       second stage's wide device is XM6
+     - the narrow device shares a gate line of the wide one
+   * - PSTR
+     - wide PMOS fingers
+     - 0.30 to 1.36 (0.51 or more beside a dog-bone NMOS)
+     - pSD.d1 from the VDD tie, the drain jog up to the Via1 landing
+   * - PSTR
+     - wide NMOS fingers
+     - 0.64 to 0.82
+     - two contacts a column, NW.d from the PMOS well
+   * - PSTR
+     - XM4 and XM7
+     - XM4 at most 0.28, XM7 at most 0.82
+     - Gat.c above the input contact's poly, NW.d
+   * - PSTR
+     - first-stage l
+     - not 0.17 to 0.24
+     - the two stages' PMOS implants either merge or keep pSD.b
+
+PSTR's well never starts lower than 1.61 um, its height in the shipped cell, because a lower
+well meets the NMOS of sg13g2_o21ai_1 abutting the right edge within NW.d. PSTR grows by
+whole sites with its finger count. These limits were found by building about 250 schematic
+variants and running each through signoff's drc and lvs groups, and ``tests/test_cells.py``
+holds a case just past each of them.
+
 Sign-off
 --------
 

@@ -317,6 +317,18 @@ fails now.
        know fails
      - ``tests/cases/bulk/second_pmos_upper_case.spice`` and 16 more cases in
        ``tests/test_bulk.py``
+   * - A9
+     - With PSTR's M6 at 12 um in 5 fingers the generator drew Y shorted to VDD, and only
+       LVS caught it. Other generators' messages did not name the device that did not fit
+     - bad input drawn
+     - Every generator checks each device against its own fit limits first and refuses
+       with the cell, the device and the limit (the size limits in the cell notes). PSTR's
+       well keeps a floor of 1.61 um, because narrow NMOS rows lowered it within NW.d of a
+       kit cell at the right edge
+     - ``tests/cases/cells/pstr_m6_12u.spice`` and a case just past each limit in
+       ``tests/test_cells.py``. A PSTR with 0.76 um NMOS fingers fails NW.d in the
+       NEIGHBOURS_SLICE10 DRC without the floor and passes with it (``signoff run --only
+       drc`` on a patched copy)
    * - A10
      - The kit-neighbour fixture had no MY kit cell in the lower row or MX in the upper
        row beside a slice, and no slice beside another
