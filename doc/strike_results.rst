@@ -316,6 +316,12 @@ Second measurements
      - scipy's trapezoid integral of the current that ngspice reports through each source,
        against Q; the closed form is held to Q in ``tests/test_strike.py``
      - 0.0018 percent at both corners (limit 1 percent)
+   * - stretch margin at VDD/2, SLICE10 at tt
+     - a second simulation of the extracted SLICE_SET_P with independent decks, from the
+       second round of the design review
+     - 313.7 against 313 ps at 1.01 times the threshold, 730.2 against 730 ps at 1.1
+       times, and 485.3 against 485 ps at LET 10. The one-run bench at LET 10 gives the
+       same widths as the grid run at LET 10
    * - OUT width and SENSE width at VDD/2 and at the switching voltage
      - numpy on the raw waveform against ngspice's meas in the same run, in every grid and
        near run
