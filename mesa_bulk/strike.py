@@ -617,7 +617,7 @@ def corner(bench, vdd):
 def single_let(bench, vdd, let):
     """OUT and SENSE widths at VDD/2 from one run that strikes every slice at one LET."""
     half = vdd / 2
-    levels = {size: pulse_levels(half, half)[:2] for size in bench.sizes}
+    levels = {size: [("out", "out", half), ("sense", "sense", half)] for size in bench.sizes}
     times, columns, log = bench.strike({size: let for size in bench.sizes}, f"let_{let:g}", levels)
     figures = {}
     margins = []
