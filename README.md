@@ -71,10 +71,10 @@ which puts the island's area and perimeter, the schematic, the Verilog model and
 
 | Path | Contains |
 |---|---|
-| mesa_bulk/ | the package: tech.py, pcells/, cells/ (one layout generator per cell), slice.py, neighbours.py, lef.py, schematic.py, relations.py, hand.py, strike.py (the strike bench), bulk.py (bulk check of an extracted INV_MB), run.py |
+| mesa_bulk/ | the package: tech.py, pcells/, cells/ (one layout generator per cell), slice.py, neighbours.py, lef.py, schematic.py, relations.py, cdl.py (CDL views in the kit's style), hand.py, strike.py (the strike bench), bulk.py (bulk check of an extracted INV_MB), run.py |
 | benches/ | SPICE testbenches of the cells with no logic function |
 | schematics/ | hand-written SPICE subcircuits, the source of every device size |
-| lef/, verilog/ | committed views; `signoff` holds the LEF and the slices' generated views equal to a fresh build |
+| lef/, verilog/, cdl/ | committed views; `signoff` holds the LEF and the slices' generated views equal to a fresh build, and tests/test_cdl.py holds every CDL file equal to what mesa_bulk/cdl.py writes |
 | signoff/ | configuration, the locked limits and the pending list |
 | tests/ | pytest, with tests/cases (inputs we write) and tests/fixtures (files from elsewhere) |
 | doc/ | design notes and the design review table |
