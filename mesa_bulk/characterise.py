@@ -70,7 +70,7 @@ class Cell:
     analog: dict = field(default_factory=dict)    # analog input -> "open" or a corner parameter
     windows: dict = field(default_factory=lambda: {"rise": 8.0, "fall": 8.0})   # ns after a ramp, by output edge
     representative: dict = field(default_factory=dict)    # input -> the input whose run gives its tables
-    parts: dict = field(default_factory=dict)     # pin prefix -> cell whose tables the prefixed pins take
+    borrows: str = ""                    # a cell whose first arc's tables every arc takes
 
     @property
     def outputs(self):
@@ -79,7 +79,7 @@ class Cell:
     @property
     def timed(self):
         """Inputs that the table runs switch; the others take a representative's tables."""
-        if self.parts:
+        if self.borrows:
             return ()
         return tuple(pin for pin in self.inputs if self.representative.get(pin, pin) == pin)
 
@@ -95,15 +95,18 @@ def slice_cell(monitored):
     inputs = tuple(f"A{i}" for i in range(monitored))
     functions, arcs = inverters(inputs, [f"Y{i}" for i in range(monitored)])
     functions.update(SENSE=None, OUT=None)
-    # every monitored inverter is the same drawn INV_MB, so the first one's tables stand for all,
-    # and a spread run at one table point holds the others to them
-    return Cell(slices.name_of(monitored, "psbbics_p"), ports, inputs, functions, arcs,
-                analog={"BP": "open", "VG": "vg"}, representative={pin: inputs[0] for pin in inputs})
+    # Every monitored inverter is the same drawn INV_MB in the same template, so the first
+    # inverter of the smallest slice gives the tables of all, and a spread run on each slice's
+    # own netlist holds every arc to them at one table point.
+    smallest = slices.name_of(min(slices.SHIPPED), "psbbics_p")
+    name = slices.name_of(monitored, "psbbics_p")
+    return Cell(name, ports, inputs, functions, arcs, analog={"BP": "open", "VG": "vg"},
+                representative={pin: inputs[0] for pin in inputs}, borrows="" if name == smallest else smallest)
 
 
 def slice_set_cell():
     ports = tuple(slices.set_ports())
-    functions, arcs, inputs, analog, parts = {}, (), (), {}, {}
+    functions, arcs, inputs, analog = {}, (), (), {}
     for monitored in slices.SET_SIZES:
         prefix = f"S{monitored}_"
         pins = tuple(f"{prefix}A{i}" for i in range(monitored))
@@ -113,9 +116,8 @@ def slice_set_cell():
         arcs += found
         inputs += pins
         analog.update({f"{prefix}BP": "open", f"{prefix}VG": "vg"})
-        parts[prefix] = slices.name_of(monitored, "psbbics_p")
     return Cell(slices.SET_NAME, ports, inputs, functions, arcs, analog=analog,
-                representative={pin: pin.split("_")[0] + "_A0" for pin in inputs}, parts=parts)
+                borrows=slices.name_of(min(slices.SHIPPED), "psbbics_p"))
 
 
 def library_cells():
@@ -596,19 +598,18 @@ def spread_check(cell, corner, figures, tables):
     return worst
 
 
-def characterise(cell, corner, netlist, folder, jobs=1, parts=None):
+def characterise(cell, corner, netlist, folder, jobs=1, done=None):
     """Tables, pin capacitances, leakage and analog pins of one cell at one corner.
 
-    A cell made of parts takes its arcs and pin capacitances from the parts' results at the same
-    corner, and one spread run on its own netlist holds them to its layout.
+    A cell that borrows takes every arc's tables from the first arc of another cell's result at
+    the same corner (in done), and its spread run gives its own pin capacitances.
     """
     read_netlist(netlist, cell)
     folder = Path(folder) / cell.name / corner.name
     if folder.exists():
         shutil.rmtree(folder)
     plan = [(slew, high) for slew in SLEWS_NS for high in side_states(cell)] if cell.timed else []
-    spread_pins = tuple(sorted(set(cell.representative.values()), key=cell.inputs.index)) if cell.parts \
-        else cell.inputs if len(cell.timed) < len(cell.inputs) else ()
+    spread_pins = cell.inputs if len(cell.timed) < len(cell.inputs) else ()
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         static = pool.submit(static_runs, cell, corner, netlist, folder)
         timed = {key: pool.submit(timing_run, cell, corner, netlist, key[0], key[1], folder) for key in plan}
@@ -619,22 +620,22 @@ def characterise(cell, corner, netlist, folder, jobs=1, parts=None):
         spread = spread.result() if spread else None
 
     tables, capacitance = {}, {}
-    for arc in cell.arcs:
-        if cell.parts:
-            prefix = next(prefix for prefix in cell.parts if arc.pin.startswith(prefix))
-            part = parts[cell.parts[prefix]]
-            key = (arc.pin[len(prefix):], arc.output[len(prefix):])
-            tables[(arc.pin, arc.output)] = part.tables[key]
-            capacitance[arc.pin] = part.capacitance[key[0]]
-        elif arc.pin in cell.timed:
-            tables[(arc.pin, arc.output)] = merge(rows, arc.pin, arc.output)
-            charges = [charge[arc.pin] for _, charge in rows.values()]
-            capacitance[arc.pin] = {edge: float(np.mean([charge[edge] for charge in charges]))
-                                    for edge in ("rise", "fall")}
+    if cell.borrows:
+        if not done or cell.borrows not in done:
+            raise CharacteriseError(f"{cell.name} takes its tables from {cell.borrows}, which has no result yet")
+        lender = done[cell.borrows]
+        first = lender.cell.arcs[0]
+        tables = {(arc.pin, arc.output): lender.tables[(first.pin, first.output)] for arc in cell.arcs}
+    for pin in cell.timed:
+        arc = next(arc for arc in cell.arcs if arc.pin == pin)
+        tables[(arc.pin, arc.output)] = merge(rows, arc.pin, arc.output)
+        charges = [charge[pin] for _, charge in rows.values()]
+        capacitance[pin] = {edge: float(np.mean([charge[edge] for charge in charges])) for edge in ("rise", "fall")}
     for arc in cell.arcs:
         if (arc.pin, arc.output) not in tables:
             standing = next(other for other in cell.arcs if other.pin == cell.representative[arc.pin])
             tables[(arc.pin, arc.output)] = tables[(standing.pin, standing.output)]
+        if arc.pin not in capacitance:
             capacitance[arc.pin] = spread[1][arc.pin]
     worst = spread_check(cell, corner, spread[0], tables) if spread else 0.0
     runs = len(plan) + 1 + (1 if cell.analog else 0) + (1 if spread else 0)
@@ -797,13 +798,12 @@ def jobs_default():
     return max(1, len(os.sched_getaffinity(0)))
 
 
-def with_parts(cells):
-    """The cells in an order in which every part comes before the cells made of it."""
+def with_lenders(cells):
+    """The cells in an order in which every lender comes before the cells that borrow from it."""
     ordered = []
     for cell in cells:
-        for part in cell.parts.values():
-            if CELLS[part] not in ordered:
-                ordered.append(CELLS[part])
+        if cell.borrows and CELLS[cell.borrows] not in ordered:
+            ordered.append(CELLS[cell.borrows])
         if cell not in ordered:
             ordered.append(cell)
     return ordered
@@ -812,7 +812,7 @@ def with_parts(cells):
 def write(names, lib_dir, lef_dir, work, jobs=None, config=CONFIG, root=ROOT):
     """Characterise the cells at every corner and write one Liberty file per corner."""
     wanted = [find_cell(name) for name in names]
-    cells = with_parts(wanted)
+    cells = with_lenders(wanted)
     netlists = extract([cell.name for cell in cells], config, root)
     jobs = jobs or jobs_default()
     written = []
