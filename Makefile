@@ -4,15 +4,19 @@ PYTHON ?= python3
 CONFIG := signoff/mesa_bulk.toml
 CELLS :=
 
-.PHONY: all install library relations check signoff crosscheck test pending clean
+.PHONY: all install library views relations check signoff crosscheck test pending clean
 
-all: install library
+all: install library views
 
 install:
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 
 library:
 	$(PYTHON) -m mesa_bulk build $(CELLS)
+
+# Liberty from ngspice on the extracted netlists, then Verilog with specify and CDL
+views:
+	$(PYTHON) -m mesa_bulk views
 
 relations:
 	$(PYTHON) -m mesa_bulk relations schematics/*.spice
@@ -23,13 +27,15 @@ check: clean
 	@date +%s > build/check.start
 	$(MAKE) --no-print-directory library relations
 	@date +%s > build/check.built
+	$(MAKE) --no-print-directory views
+	@date +%s > build/check.viewed
 	$(MAKE) --no-print-directory signoff crosscheck
 	@date +%s > build/check.signed
 	$(MAKE) --no-print-directory test
 	@date +%s > build/check.tested
 	@$(MAKE) --no-print-directory pending
-	@$(PYTHON) -c "import pathlib as p; t=[int(p.Path(f'build/check.{s}').read_text()) for s in ('start','built','signed','tested')]; \
-	print(f'check times: build {t[1]-t[0]} s, signoff {t[2]-t[1]} s, pytest {t[3]-t[2]} s')"
+	@$(PYTHON) -c "import pathlib as p; t=[int(p.Path(f'build/check.{s}').read_text()) for s in ('start','built','viewed','signed','tested')]; \
+	print(f'check times: build {t[1]-t[0]} s, views {t[2]-t[1]} s, signoff {t[3]-t[2]} s, pytest {t[4]-t[3]} s')"
 
 signoff:
 	signoff run $(CONFIG)

@@ -4,7 +4,7 @@ import argparse
 import sys
 
 
-def parser_of(slices, cells):
+def parser_of(slices, cells, views_cells=()):
     parser = argparse.ArgumentParser(
         prog="python -m mesa_bulk", description="Generate the mesa-bulk cells for IHP SG13G2 and their views.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -37,6 +37,18 @@ def parser_of(slices, cells):
     slicing.add_argument("--out", required=True, metavar="FILE",
                          help="the layout, a .gds file; the other views go beside it under the same name")
 
+    viewing = commands.add_parser(
+        "views", help="write the views of one cell (CDL, LEF, Verilog with specify, Liberty) or of the library",
+        description="With --cell, write CDL, LEF, Verilog with specify and, for a logic cell, Liberty at each "
+                    "corner into OUT/NAME/. Without it, write the library's Liberty files, Verilog models and "
+                    "CDL into build/lib, build/verilog and build/cdl. Both characterise on the netlists that "
+                    "signoff extract writes, so the cells' layouts are built first.")
+    viewing.add_argument("--cell", metavar="NAME", help=f"one cell, in either case: {', '.join(views_cells)}")
+    viewing.add_argument("--out", default="build/views", metavar="FOLDER",
+                         help="folder for one cell's views (default: %(default)s)")
+    viewing.add_argument("--jobs", type=int, default=None, metavar="N",
+                         help="ngspice runs at once (default: one per core)")
+
     checking = commands.add_parser("relations", help="check the pulse stretcher width relations of schematics")
     checking.add_argument("paths", nargs="+", help="SPICE files that hold PSTR")
     return parser
@@ -60,9 +72,34 @@ def main(argv=None):
     from .schematic import SchematicError
     from .tech import DeckError
 
-    args = parser_of(slices, CELLS).parse_args(argv)
+    from . import views
+    from .cdl import CdlError
+    from .characterise import CharacteriseError
+    from .ngspice import SpiceError
+    from .verilog import VerilogError
+
+    args = parser_of(slices, CELLS, views.known_cells()).parse_args(argv)
     if args.command == "relations":
         return relations.main(args.paths)
+
+    if args.command == "views":
+        if args.jobs is not None and args.jobs < 1:
+            print(f"mesa_bulk views: --jobs must be at least 1, not {args.jobs}", file=sys.stderr)
+            return 2
+        try:
+            name = views.find(args.cell) if args.cell else None
+        except views.ViewError as error:
+            print(f"mesa_bulk views: {error}", file=sys.stderr)
+            return 2
+        try:
+            written = views.one(name, args.out, jobs=args.jobs) if name else views.library(jobs=args.jobs)
+        except (views.ViewError, CharacteriseError, SpiceError, VerilogError, CdlError, CellError, LefError,
+                SchematicError, DeckError, slices.SliceError, OSError) as error:
+            print(f"mesa_bulk views: {error}", file=sys.stderr)
+            return 1
+        for path in written:
+            print(f"wrote {path}")
+        return 0
 
     failures = (CellError, LefError, ParameterError, SchematicError, DeckError, slices.SliceError, OSError)
     if args.command == "slice":

@@ -36,7 +36,7 @@ LEAST_STEP_NS = 0.001
 STEPS_PER_RAMP = 40
 COARSE_STEP_NS = 0.05
 FINE_AFTER_NS = 0.5
-STATE_LIMIT = 1024                       # input states whose leakage is taken one by one
+STATE_LIMIT = 64                       # input states whose leakage is taken one by one
 LISTED_STATES = 16                       # leakage groups written to Liberty
 ANALOG_STEP_V = 0.05
 SPREAD_SLEW = SLEWS_NS[2]
@@ -67,7 +67,8 @@ class Cell:
     functions: dict                      # output -> Liberty function, None for an output with no arc
     arcs: tuple
     nwell: tuple = ()                    # pg pins of type nwell, biased at VDD
-    analog: dict = field(default_factory=dict)    # analog input -> "open" or a corner parameter
+    analog: dict = field(default_factory=dict)    # analog pin -> "open" or a corner parameter
+    inouts: tuple = ()                   # analog pins that the LEF and Verilog give as inout
     windows: dict = field(default_factory=lambda: {"rise": 8.0, "fall": 8.0})   # ns after a ramp, by output edge
     representative: dict = field(default_factory=dict)    # input -> the input whose run gives its tables
     borrows: str = ""                    # a cell whose first arc's tables every arc takes
@@ -100,7 +101,7 @@ def slice_cell(monitored):
     # own netlist holds every arc to them at one table point.
     smallest = slices.name_of(min(slices.SHIPPED), "psbbics_p")
     name = slices.name_of(monitored, "psbbics_p")
-    return Cell(name, ports, inputs, functions, arcs, analog={"BP": "open", "VG": "vg"},
+    return Cell(name, ports, inputs, functions, arcs, analog={"BP": "open", "VG": "vg"}, inouts=("BP",),
                 representative={pin: inputs[0] for pin in inputs}, borrows="" if name == smallest else smallest)
 
 
@@ -117,7 +118,7 @@ def slice_set_cell():
         inputs += pins
         analog.update({f"{prefix}BP": "open", f"{prefix}VG": "vg"})
     return Cell(slices.SET_NAME, ports, inputs, functions, arcs, analog=analog,
-                borrows=slices.name_of(min(slices.SHIPPED), "psbbics_p"))
+                inouts=tuple(pin for pin in analog if pin.endswith("_BP")), borrows=slices.name_of(min(slices.SHIPPED), "psbbics_p"))
 
 
 def library_cells():
@@ -758,7 +759,8 @@ def cell_text(result, area):
             lines.append(f"      related_bias_pin : \"{' '.join(cell.nwell)}\";")
         lines.append("    }")
     for pin, value in result.analog.items():
-        lines += [f"    pin ({pin}) {{", '      direction : "input";', "      is_analog : true;",
+        direction = "inout" if pin in cell.inouts else "input"
+        lines += [f"    pin ({pin}) {{", f'      direction : "{direction}";', "      is_analog : true;",
                   f"      capacitance : {number(value * 1e12)};", "    }"]
     arcs = {arc.output: arc for arc in cell.arcs}
     for output, function in cell.functions.items():
