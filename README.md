@@ -67,11 +67,15 @@ which puts the island's area and perimeter, the schematic, the Verilog model and
 
 `signoff run` runs the strike bench (`python -m mesa_bulk.strike`) on the netlist of SLICE_SET_P that `signoff extract` writes, at tt and ss. Each run strikes all three slices at once, each at its own LET, with the paper's double-exponential current from BP into the first inverter's output. A second bench (`python -m mesa_bulk.strike --let 10`) takes the stretch margin of every slice from a single run at LET 10, which is the run that the planted M4/M5 exchange is judged on. The results are in `doc/strike_results.rst`.
 
+## Kit comparison
+
+`python -m mesa_bulk.kit_compare` extracts INV_MB and the kit's sg13g2_inv_1 with `signoff extract`, runs both on the characteriser's deck at tt and ss, and rewrites `doc/kit_comparison.rst` with area, delay, leakage, energy and input capacitance side by side. It needs `python -m mesa_bulk build` first, and it keeps its runs in `build/kit_compare`.
+
 ## Repository
 
 | Path | Contains |
 |---|---|
-| mesa_bulk/ | the package: tech.py, pcells/, cells/ (one layout generator per cell), slice.py, neighbours.py, lef.py, schematic.py, relations.py, cdl.py (CDL views in the kit's style), hand.py, strike.py (the strike bench), bulk.py (bulk check of an extracted INV_MB), run.py |
+| mesa_bulk/ | the package: tech.py, pcells/, cells/ (one layout generator per cell), slice.py, neighbours.py, lef.py, schematic.py, relations.py, cdl.py (CDL views in the kit's style), hand.py, strike.py (the strike bench), bulk.py (bulk check of an extracted INV_MB), kit_compare.py (INV_MB against sg13g2_inv_1), run.py |
 | benches/ | SPICE testbenches of the cells with no logic function |
 | schematics/ | hand-written SPICE subcircuits, the source of every device size |
 | lef/, verilog/, cdl/ | committed views; `signoff` holds the LEF and the slices' generated views equal to a fresh build, and tests/test_cdl.py holds every CDL file equal to what mesa_bulk/cdl.py writes |
