@@ -599,26 +599,35 @@ def spread_check(cell, corner, figures, tables):
     return worst
 
 
-def characterise(cell, corner, netlist, folder, jobs=1, done=None):
-    """Tables, pin capacitances, leakage and analog pins of one cell at one corner.
-
-    A cell that borrows takes every arc's tables from the first arc of another cell's result at
-    the same corner (in done), and its spread run gives its own pin capacitances.
-    """
+def submit(pool, cell, corner, netlist, folder):
+    """Start every run of one cell at one corner on the pool; returns the futures."""
     read_netlist(netlist, cell)
     folder = Path(folder) / cell.name / corner.name
     if folder.exists():
         shutil.rmtree(folder)
     plan = [(slew, high) for slew in SLEWS_NS for high in side_states(cell)] if cell.timed else []
     spread_pins = cell.inputs if len(cell.timed) < len(cell.inputs) else ()
+    return {"static": pool.submit(static_runs, cell, corner, netlist, folder),
+            "rows": {key: pool.submit(timing_run, cell, corner, netlist, key[0], key[1], folder) for key in plan},
+            "spread": (pool.submit(timing_run, cell, corner, netlist, SPREAD_SLEW, False, folder, spread_pins,
+                                   (SPREAD_LOAD,), "spread") if spread_pins else None)}
+
+
+def characterise(cell, corner, netlist, folder, jobs=1, done=None):
+    """Tables, pin capacitances, leakage and analog pins of one cell at one corner."""
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        static = pool.submit(static_runs, cell, corner, netlist, folder)
-        timed = {key: pool.submit(timing_run, cell, corner, netlist, key[0], key[1], folder) for key in plan}
-        spread = (pool.submit(timing_run, cell, corner, netlist, SPREAD_SLEW, False, folder, spread_pins,
-                              (SPREAD_LOAD,), "spread") if spread_pins else None)
-        rows = {key: future.result() for key, future in timed.items()}
-        found, leakage, analog = static.result()
-        spread = spread.result() if spread else None
+        return collect(cell, corner, submit(pool, cell, corner, netlist, folder), done)
+
+
+def collect(cell, corner, futures, done=None):
+    """The result of one cell's runs.
+
+    A cell that borrows takes every arc's tables from the first arc of another cell's result at
+    the same corner (in done), and its spread run gives its own pin capacitances.
+    """
+    rows = {key: future.result() for key, future in futures["rows"].items()}
+    found, leakage, analog = futures["static"].result()
+    spread = futures["spread"].result() if futures["spread"] else None
 
     tables, capacitance = {}, {}
     if cell.borrows:
@@ -639,7 +648,7 @@ def characterise(cell, corner, netlist, folder, jobs=1, done=None):
         if arc.pin not in capacitance:
             capacitance[arc.pin] = spread[1][arc.pin]
     worst = spread_check(cell, corner, spread[0], tables) if spread else 0.0
-    runs = len(plan) + 1 + (1 if cell.analog else 0) + (1 if spread else 0)
+    runs = len(rows) + 1 + (1 if cell.analog else 0) + (1 if spread else 0)
     return Result(cell, corner, tables, capacitance, found, leakage, analog, runs, worst)
 
 
@@ -818,17 +827,21 @@ def write(names, lib_dir, lef_dir, work, jobs=None, config=CONFIG, root=ROOT):
     netlists = extract([cell.name for cell in cells], config, root)
     jobs = jobs or jobs_default()
     written = []
-    for corner in corners().values():
-        results = {}
-        for cell in cells:
-            results[cell.name] = characterise(cell, corner, netlists[cell.name], work, jobs, results)
-            result = results[cell.name]
-            print(f"characterised {cell.name} at {corner.name} in {result.runs} ngspice runs"
-                  + (f", spread {result.spread:.2f} of the allowed" if cell.timed != cell.inputs else ""))
-        path = Path(lib_dir) / f"{corner.library}.lib"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(liberty_text([results[cell.name] for cell in wanted], lef_dir))
-        written.append(path)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        # every run of every cell and corner goes on one pool; the larger cells first
+        futures = {(corner.name, cell.name): submit(pool, cell, corner, netlists[cell.name], work)
+                   for cell in sorted(cells, key=lambda cell: -len(cell.ports)) for corner in corners().values()}
+        for corner in corners().values():
+            results = {}
+            for cell in cells:
+                results[cell.name] = collect(cell, corner, futures[(corner.name, cell.name)], results)
+                result = results[cell.name]
+                print(f"characterised {cell.name} at {corner.name} in {result.runs} ngspice runs"
+                      + (f", spread {result.spread:.2f} of the allowed" if result.spread else ""))
+            path = Path(lib_dir) / f"{corner.library}.lib"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(liberty_text([results[cell.name] for cell in wanted], lef_dir))
+            written.append(path)
     return written
 
 
