@@ -1,0 +1,1 @@
+/* Reader case: no library group */

@@ -1,0 +1,6 @@
+/* Reader case: a simple attribute without a value */
+library (no_value) {
+  cell (one) {
+    area : ;
+  }
+}

@@ -1,0 +1,7 @@
+/* Reader case: two library groups */
+library (first) {
+  time_unit : "1ns";
+}
+library (second) {
+  time_unit : "1ns";
+}
