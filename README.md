@@ -8,15 +8,15 @@ The sensor follows the PS-BBICS journal paper (M. Andjelkovic et al., "PS-BBICS:
 
 | Cell | Function | Ports (subcircuit order) | Size | State |
 |---|---|---|---|---|
-| INV_MB | Y = !A, monitored gate whose NWell island is BP | A Y BP VDD VSS | 1.92 x 3.78 um (4 sites) | drawn, signed off except Liberty |
-| PSTR | two-inverter pulse stretcher M4 to M7, Y = A | A Y VDD VSS | 4.80 x 3.78 um (10 sites) | drawn, signed off except Liberty |
+| INV_MB | Y = !A, monitored gate whose NWell island is BP | A Y BP VDD VSS | 1.92 x 3.78 um (4 sites) | drawn, Liberty at tt and ss |
+| PSTR | two-inverter pulse stretcher M4 to M7, Y = A | A Y VDD VSS | 4.80 x 3.78 um (10 sites) | drawn, Liberty at tt and ss |
 | BBICS_P | basic sensor M1 to M3, M3's gate on VG | BP VG OUT VDD VSS | 2.40 x 3.78 um (5 sites) | drawn, stated bench |
 | PSBBICS_P | BBICS_P driving PSTR | BP VG SENSE OUT VDD VSS | 7.20 x 3.78 um (15 sites) | drawn, stated bench |
 | SLICE_END | end of a slice's BP island, ties, well separation, supply stripes | BP VDD VSS | 3.36 x 7.56 um | drawn, stated bench |
-| SLICEn_PSBBICS_P | n monitored INV_MB and one PSBBICS_P (n = 2, 4, 10 shipped) | A0..An-1 Y0..Yn-1 BP VG SENSE OUT VDD VSS | see doc/slice_template.rst | drawn, quiet-switching bench |
-| SLICE_SET_P | SLICE2, SLICE4 and SLICE10 abutted | S2_..., S4_..., S10_... VDD VSS | 57.12 x 7.56 um | drawn, quiet-switching bench |
+| SLICEn_PSBBICS_P | n monitored INV_MB and one PSBBICS_P (n = 2, 4, 10 shipped) | A0..An-1 Y0..Yn-1 BP VG SENSE OUT VDD VSS | see doc/slice_template.rst | drawn, quiet-switching bench, Liberty of the Ai to Yi arcs |
+| SLICE_SET_P | SLICE2, SLICE4 and SLICE10 abutted | S2_..., S4_..., S10_... VDD VSS | 57.12 x 7.56 um | drawn, quiet-switching bench, Liberty of the Ai to Yi arcs |
 
-Everything else in the plan (the views and characteriser, the latch, the routed block, the re-sizing and the N sensors) is listed in `signoff/pending` until it is built. The design notes are in `doc/`.
+Everything else in the plan (the latch, the routed block, the re-sizing and the N sensors) is listed in `signoff/pending` until it is built. The design notes are in `doc/`.
 
 ## Tools
 
@@ -26,14 +26,15 @@ The project needs these tools on the machine:
 |---|---|
 | `signoff` | the project's sign-off command. It runs the kit's DRC, Magic and netgen LVS, extraction, LEF, logic and specification checks on what we build. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending` |
 | KLayout 0.30 | the `klayout` binary for the PCell command, and the `klayout` Python module for the generators |
-| Magic, netgen, ngspice 45 | called by `signoff` |
+| Magic, netgen, ngspice 45 | called by `signoff`; ngspice also by the characteriser and the strike bench |
+| Icarus Verilog | the tests of the Verilog models (`.ci/run` installs it when it is missing) |
 | IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2` |
 
 ## Build and check
 
 ```
-make          # installs the package and builds every cell's GDS and LEF into build/
-make check    # rebuilds from source, runs signoff run whole, runs pytest, prints signoff/pending
+make          # installs the package, builds every cell's GDS and LEF, and characterises the views into build/
+make check    # rebuilds and characterises from source, runs signoff run whole, runs pytest, prints signoff/pending
 ```
 
 `make` runs pip on the project, which fetches setuptools for the build and the Python packages that the library and its tests import (klayout, numpy, scipy, pytest) from PyPI. `make check` is the test command. `.ci/run` checks that the tools above are on the machine and then runs exactly these two commands with an empty HOME.
@@ -67,7 +68,16 @@ which puts the island's area and perimeter, the schematic, the Verilog model and
 
 `signoff run` runs the strike bench (`python -m mesa_bulk.strike`) on the netlist of SLICE_SET_P that `signoff extract` writes, at tt and ss. Each run strikes all three slices at once, each at its own LET, with the paper's double-exponential current from BP into the first inverter's output. A second bench (`python -m mesa_bulk.strike --let 10`) takes the stretch margin of every slice from a single run at LET 10, which is the run that the planted M4/M5 exchange is judged on. The results are in `doc/strike_results.rst`.
 
-## Kit comparison
+## Views
+
+```
+python -m mesa_bulk views --cell inv_mb     # build/views/INV_MB/: CDL, LEF, Verilog with specify, Liberty
+python -m mesa_bulk views                   # the library's views in build/lib, build/verilog, build/cdl
+```
+
+`make` runs the second form. Liberty comes from our own ngspice runs (`mesa_bulk/characterise.py`) on the netlists that `signoff extract` writes, at tt and ss (1.2 V, 27 C), on the kit's 7 x 7 grid and thresholds. The Verilog delays are read from the tt Liberty file, and CDL is written from the schematics. `doc/characterisation.rst` describes the method and which cells signoff simulates again.
+
+### Kit comparison
 
 `python -m mesa_bulk.kit_compare` extracts INV_MB and the kit's sg13g2_inv_1 with `signoff extract`, runs both on the characteriser's deck at tt and ss, and rewrites `doc/kit_comparison.rst` with area, delay, leakage, energy and input capacitance side by side. It needs `python -m mesa_bulk build` first, and it keeps its runs in `build/kit_compare`.
 
@@ -75,10 +85,10 @@ which puts the island's area and perimeter, the schematic, the Verilog model and
 
 | Path | Contains |
 |---|---|
-| mesa_bulk/ | the package: tech.py, pcells/, cells/ (one layout generator per cell), slice.py, neighbours.py, lef.py, schematic.py, relations.py, cdl.py (CDL views in the kit's style), hand.py, strike.py (the strike bench), bulk.py (bulk check of an extracted INV_MB), kit_compare.py (INV_MB against sg13g2_inv_1), run.py |
+| mesa_bulk/ | the package: tech.py, pcells/, cells/ (one layout generator per cell), slice.py, neighbours.py, lef.py, schematic.py, relations.py, characterise.py (Liberty from ngspice), liberty.py (Liberty reader), verilog.py (models with specify), cdl.py (CDL views in the kit's style), views.py (the views command), ngspice.py, hand.py, strike.py (the strike bench), bulk.py (bulk check of an extracted INV_MB), kit_compare.py (INV_MB against sg13g2_inv_1), run.py |
 | benches/ | SPICE testbenches of the cells with no logic function |
 | schematics/ | hand-written SPICE subcircuits, the source of every device size |
-| lef/, verilog/, cdl/ | committed views; `signoff` holds the LEF and the slices' generated views equal to a fresh build, and tests/test_cdl.py holds every CDL file equal to what mesa_bulk/cdl.py writes |
+| lef/, lib/, verilog/, cdl/ | committed views; `signoff` holds the LEF, the Liberty files (within 1 percent), the generated Verilog models and the CDL equal to a fresh build |
 | signoff/ | configuration, the locked limits and the pending list |
 | tests/ | pytest, with tests/cases (inputs we write) and tests/fixtures (files from elsewhere) |
 | doc/ | design notes and the design review table |
