@@ -46,8 +46,11 @@ source, so a 7 x 7 table costs 7 runs. The input goes out and back, and the outp
 within 2 percent of its rail before the next edge (8 ns after the ramp, 40 ns for PSTR's
 falling output, which only M7 pulls down). The kit's grid is coarse for ngspice's own step
 control, so a source that drives nothing puts a breakpoint every ramp / 40 (at least 1 ps)
-through each ramp and the 0.2 ns after it, and the settling tails run at 50 ps steps. A test holds every INV_MB delay and transition at
-0.6408 ns (tt) within 1 percent or 1 ps of a run at a fixed 0.5 ps step.
+through each ramp and the 0.5 ns after it, and the settling tails run at 50 ps steps. Tests
+hold every INV_MB delay and transition at 0.6408 ns (tt), and PSTR's at 18.6 ps and 1 fF,
+within 1 percent or 1 ps of a run at a fixed 0.5 ps or 1 ps step. PSTR's slow output falls
+about 0.3 ns after a fast ramp, and a grid that ended 0.2 ns after the ramp put its
+fall_transition 7.5 ps high.
 
 Each run gives:
 

@@ -1,7 +1,6 @@
 """Characterisation of the logic cells on the netlists that signoff extract writes, and their Liberty."""
 
 import argparse
-import itertools
 import math
 import os
 import re
@@ -36,7 +35,7 @@ LEAST_STEP_NS = 0.001
 STEPS_PER_RAMP = 40
 COARSE_STEP_NS = 0.05
 FINE_AFTER_NS = 0.5
-STATE_LIMIT = 64                       # input states whose leakage is taken one by one
+STATE_LIMIT = 64                         # input states whose leakage is taken one by one
 LISTED_STATES = 16                       # leakage groups written to Liberty
 ANALOG_STEP_V = 0.05
 SPREAD_SLEW = SLEWS_NS[2]

@@ -1,6 +1,5 @@
 import re
 import subprocess
-from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -240,15 +239,25 @@ def test_energy_of_one_cycle_against_a_hand_sum(inv_mb_netlist, tmp_path):
     assert 0.001 < energy["rise_power"][0] + energy["fall_power"][0] < 0.01
 
 
-def test_step_control_against_a_fixed_fine_step(inv_mb_netlist, tmp_path, monkeypatch):
-    # The breakpoint grid and 50 ps tails must give what a fixed 0.5 ps step gives, well inside
-    # signoff's 5 percent or 2 ps. 0.6408 ns was the slew with the largest error when the grid
-    # was set up.
+@pytest.mark.parametrize("name, slew, loads, fixed", [("INV_MB", 0.6408, characterise.LOADS_PF, 0.0005),
+                                                      ("PSTR", 0.0186, (0.001,), 0.001)])
+def test_step_control_against_a_fixed_fine_step(name, slew, loads, fixed, tmp_path, monkeypatch):
+    # The breakpoint grid and 50 ps tails must give what a fixed fine step gives, well inside
+    # signoff's 5 percent or 2 ps. INV_MB at 0.6408 ns had the largest error when the grid was
+    # set up; PSTR's output falls about 0.3 ns after a fast ramp at 1 fF, which a grid ending
+    # 0.2 ns after the ramp missed by 7.5 ps.
+    cell = characterise.CELLS[name]
+    netlist = ROOT / "build" / "extracted" / f"{name}.spice"
+    if not netlist.is_file():
+        result = subprocess.run(["signoff", "extract", "signoff/mesa_bulk.toml", name], cwd=ROOT,
+                                capture_output=True, text=True)
+        assert result.returncode == 0, result.stdout + result.stderr
     corner = characterise.corners()["tt"]
-    ours, _ = characterise.timing_run(INV_MB, corner, inv_mb_netlist, 0.6408, False, tmp_path / "grid")
+    ours, _ = characterise.timing_run(cell, corner, netlist, slew, False, tmp_path / "grid", loads=loads)
     monkeypatch.setattr(characterise, "grid_source", lambda plan, slew_ns: "* fixed step, no grid")
-    monkeypatch.setattr(characterise, "COARSE_STEP_NS", 0.0005)
-    fine, _ = characterise.timing_run(INV_MB, corner, inv_mb_netlist, 0.6408, False, tmp_path / "fixed")
-    for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-        for got, reference in zip(ours[("A", "Y")][name], fine[("A", "Y")][name]):
-            assert abs(got - reference) <= max(0.01 * reference, 0.001), name
+    monkeypatch.setattr(characterise, "COARSE_STEP_NS", fixed)
+    fine, _ = characterise.timing_run(cell, corner, netlist, slew, False, tmp_path / "fixed", loads=loads)
+    arc = (cell.arcs[0].pin, cell.arcs[0].output)
+    for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        for got, reference in zip(ours[arc][kind], fine[arc][kind]):
+            assert abs(got - reference) <= max(0.01 * reference, 0.001), kind
