@@ -42,8 +42,11 @@ def model_lines(process, temp):
     return "\n".join(lines)
 
 
-def run(deck, folder, name, limit=1200):
-    """One single-threaded ngspice run of deck in folder; returns the log. Any error fails it."""
+def run(deck, folder, name, limit=1200, allowed=None):
+    """One single-threaded ngspice run of deck in folder; returns the log.
+
+    Any error fails it, except log lines that match the regular expression allowed.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit = kit_folder() / ".spiceinit"
@@ -62,7 +65,8 @@ def run(deck, folder, name, limit=1200):
         raise SpiceError(f"{folder / name}: ngspice ran past {limit} s") from None
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    problems = [line for line in log.splitlines() if TROUBLE.search(line)]
+    problems = [line for line in log.splitlines()
+                if TROUBLE.search(line) and not (allowed and re.search(allowed, line, re.I))]
     if result.returncode or problems:
         raise SpiceError(f"{folder / name}: ngspice failed ({result.returncode}): {'; '.join(problems[:3])}")
     return log

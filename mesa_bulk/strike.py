@@ -5,13 +5,12 @@ import json
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from . import ngspice
 from .hand import HandError
 from .schematic import SchematicError
 
@@ -192,16 +191,6 @@ class Bisection:
 
 # decks and runs
 
-def kit_spiceinit():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise StrikeError("PDK_ROOT is not set")
-    path = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not path.is_file():
-        raise StrikeError(f"the kit's .spiceinit is missing: {path}")
-    return path.read_text()
-
-
 def island_figures(size, gds_dir=ROOT / "build" / "gds"):
     path = Path(gds_dir) / f"SLICE{size}_PSBBICS_P.island.json"
     if not path.is_file():
@@ -319,27 +308,11 @@ def run_ngspice(deck, folder, name, limit=2000, measures=False):
     With measures, a meas that finds no crossing is allowed: the caller compares the
     measured crossings with its own.
     """
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(kit_spiceinit() + "\nset num_threads=1\n")
-    deck_path = folder / f"{name}.sp"
-    deck_path.write_text(deck)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    if not shutil.which("ngspice"):
-        raise StrikeError("ngspice is not on PATH")
+    allowed = r"measure|meas tran|out of interval|when\(WHEN\)" if measures else None
     try:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, env=environment,
-                                capture_output=True, text=True, timeout=limit)
-    except subprocess.TimeoutExpired:
-        raise StrikeError(f"{name}: ngspice ran past {limit} s") from None
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    problems = [line for line in log.splitlines()
-                if re.search(r"\berror\b|singular|timestep too small|aborted|ignored", line, re.I)
-                and not (measures and re.search(r"measure|meas tran|out of interval|when\(WHEN\)", line, re.I))]
-    if result.returncode or problems:
-        raise StrikeError(f"{name}: ngspice failed ({result.returncode}): {'; '.join(problems[:3])}")
-    return log
+        return ngspice.run(deck, folder, name, limit, allowed)
+    except ngspice.SpiceError as error:
+        raise StrikeError(str(error)) from None
 
 
 def parameter(text, key):
