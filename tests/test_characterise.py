@@ -152,9 +152,17 @@ def test_unknown_cell_lists_the_known_ones():
     assert characterise.find_cell("inv_mb") is INV_MB
 
 
-def test_short_raw_file_fails():
+def test_short_raw_file_fails(tmp_path):
+    # a raw file cut off after four of its six numbers
+    header = ("Title: cut short\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 2\nNo. Points: 3\n"
+              "Variables:\n\t0\ttime\ttime\n\t1\tv(y)\tvoltage\nBinary:\n")
+    path = tmp_path / "short.raw"
+    path.write_bytes(header.encode() + np.array([0, 0.1, 1e-9, 0.2], dtype="<f8").tobytes())
     with pytest.raises(ngspice.SpiceError, match="holds 4 numbers, expected 2 x 3"):
-        ngspice.read_raw(CASES / "short.raw")
+        ngspice.read_raw(path)
+    path.write_bytes(header.replace("Binary:", "Values:").encode())
+    with pytest.raises(ngspice.SpiceError, match="not a binary raw file"):
+        ngspice.read_raw(path)
 
 
 def test_missing_raw_file_fails(tmp_path):
