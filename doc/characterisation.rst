@@ -129,3 +129,19 @@ edges) and its pin capacitance with an ngspice deck that measures them with its 
 load. It also covers the crossing picks in both senses, an edge that never crosses, a
 second crossing, both orders of the side-state pick, the spread limit on either side of
 3 percent and of 2 ps, and garbled, missing and wrongly ported netlists.
+
+Listed misses
+-------------
+
+Two test cases fail and are kept as strict expected failures, so that CI shows them without
+failing:
+
+* ``tests/test_cdl.py::test_netgen_matches_schematic``. netgen turns the schematic's X calls of
+  ``sg13_lv_nmos`` and ``sg13_lv_pmos`` into placeholder subcircuits whose pins never match the
+  CDL's M devices, so it cannot compare a CDL view with our schematics. KLayout's netlist
+  comparer finds INV_MB, PSTR and SLICE2_PSBBICS_P equal to their schematics and sees a changed
+  width, and those tests pass.
+* ``tests/test_kit_compare.py::test_swapped_edges_fail_the_bound_at_1fF``. At 18.6 ps and 1 fF
+  the kit's Liberty gives sg13g2_inv_1 a cell_rise and cell_fall only 3.4 percent apart, so a
+  swap of the two edges would still lie within the 15 percent that the extracted kit cell is
+  held to. The 23.4 fF point of the same run catches a swap.
