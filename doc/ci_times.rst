@@ -7,6 +7,71 @@ part: 25 runs per corner, about 11 s each, for SLICE_SET_P at tt and ss. Each pl
 is judged on the shortest check that sees it, so the M4/M5 exchange needs one strike run per
 corner (row stretch_margin_let10) and the bulk strap only LVS of SLICE10.
 
+.. list-table:: ``bash .ci/run`` on a clean clone of commit fdbb445 under ``taskset -c 0,1`` (2 cores)
+   :header-rows: 1
+
+   * - Step
+     - 2 cores
+   * - ``make`` (pip install, the build of every cell and slice, and the views)
+     - 279 s
+   * - ``make check``: fresh build of every cell and slice
+     - 3 s
+   * - ``make check``: the views (84 ngspice runs of characterisation)
+     - 246 s
+   * - ``signoff run`` (spec with both strike corners 439 s, arcs and logic alongside it,
+       the five planted faults 38 s)
+     - 479 s
+   * - pytest (976 tests and 2 expected failures)
+     - 176 s
+   * - ``make check`` in all
+     - 904 s
+   * - the whole of ``.ci/run``
+     - 19 min 44 s
+
+The views are characterised twice in CI, once by ``make`` and again by ``make check``, which
+builds everything from a clean tree. The characterisation of tt and ss takes these runs, with
+the time that its ngspice runs took one after another on the 2-core run above (make check's
+pass, read from the run folders):
+
+.. list-table:: Characterisation per cell, both corners
+   :header-rows: 1
+
+   * - Cell
+     - Runs
+     - Run time
+     - What the runs are
+   * - INV_MB
+     - 16
+     - 18 s
+     - 7 table runs, one leakage run per corner
+   * - PSTR
+     - 16
+     - 98 s
+     - the same, with 40 ns windows for the falling output
+   * - SLICE2_PSBBICS_P
+     - 34
+     - 229 s
+     - 14 table runs (two side states), leakage and analog pins, one spread run per corner
+   * - SLICE4_PSBBICS_P
+     - 6
+     - 12 s
+     - leakage and analog pins, one spread run per corner
+   * - SLICE10_PSBBICS_P
+     - 6
+     - 27 s
+     - the same
+   * - SLICE_SET_P
+     - 6
+     - 96 s
+     - the same, with 16 inputs in the spread run
+   * - all
+     - 84
+     - 480 s
+     - 246 s on 2 cores
+
+Before the views (commit 23e3a9b) the whole of ``.ci/run`` took 6 min 21 s on 8 cores and
+7 min 58 s on 2 cores.
+
 .. list-table:: ``bash .ci/run`` on clean clones of commit 23e3a9b, 8 cores and 2 cores (``taskset -c 0,1``)
    :header-rows: 1
 
