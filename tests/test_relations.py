@@ -270,7 +270,7 @@ def test_real_schematics_hold_one_stretcher_per_sensor():
     found = {}
     for path in paths:
         found.update(count_stretchers(path, *(p for p in paths if p != path)))
-    assert found == {"BBICS_P": 0, "INV_MB": 0, "PSBBICS_P": 1, "PSTR": 1, "SLICE10_PSBBICS_P": 1,
+    assert found == {"ALARM_LATCH": 0, "BBICS_P": 0, "INV_MB": 0, "PSBBICS_P": 1, "PSTR": 1, "SLICE10_PSBBICS_P": 1,
                      "SLICE2_PSBBICS_P": 1, "SLICE4_PSBBICS_P": 1, "SLICE_END": 0, "SLICE_SET_P": 3}
 
 
