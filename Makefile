@@ -2,7 +2,6 @@
 
 PYTHON ?= python3
 CONFIG := signoff/mesa_bulk.toml
-CELLS :=
 
 .PHONY: all install library views relations check signoff crosscheck test pending clean
 
@@ -11,18 +10,29 @@ all: install library views
 install:
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 
-library:
-	$(PYTHON) -m mesa_bulk build $(CELLS)
+# everything a build reads; a stamp newer than all of them means the build is current
+SOURCES := $(shell find mesa_bulk schematics benches signoff -type f -not -name '*.pyc' -not -path '*/__pycache__/*') \
+	pyproject.toml Makefile
+
+library: build/library.stamp
+
+build/library.stamp: $(SOURCES)
+	@mkdir -p build
+	$(PYTHON) -m mesa_bulk build
+	@touch $@
 
 # Liberty from ngspice on the extracted netlists, then Verilog with specify and CDL
-views:
+views: build/views.stamp
+
+build/views.stamp: build/library.stamp
 	$(PYTHON) -m mesa_bulk views
+	@touch $@
 
 relations:
 	$(PYTHON) -m mesa_bulk relations schematics/*.spice
 
-# CI entry: fresh build, the whole signoff run, the project's tests, then the open items
-check: clean
+# CI entry: the build and views where out of date, the whole signoff run, the project's tests, then the open items
+check:
 	@mkdir -p build
 	@date +%s > build/check.start
 	$(MAKE) --no-print-directory library relations

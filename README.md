@@ -34,7 +34,7 @@ The project needs these tools on the machine:
 
 ```
 make          # installs the package, builds every cell's GDS and LEF, and characterises the views into build/
-make check    # rebuilds and characterises from source, runs signoff run whole, runs pytest, prints signoff/pending
+make check    # brings the build and views up to date, runs signoff run whole, runs pytest, prints signoff/pending
 ```
 
 `make` runs pip on the project, which fetches setuptools for the build and the Python packages that the library and its tests import (klayout, numpy, scipy, pytest) from PyPI. `make check` is the test command. `.ci/run` checks that the tools above are on the machine and then runs exactly these two commands with an empty HOME.
