@@ -101,6 +101,38 @@ nets labelled in the top cell. The cell is fifteen sites wide (27.22 um2).
 
    PSBBICS_P, drawn by ``doc/make_pictures.py`` from ``build/gds``.
 
+ALARM_LATCH
+-----------
+
+ALARM_LATCH will hold a strike until synchronous logic has seen it. It is a master-slave
+flip-flop whose next state is Q and not CLR, with an asynchronous set, so a rising CLK with CLR
+high clears Q unless SET is high. It has 28 transistors (``schematics/ALARM_LATCH.spice``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Devices
+   * - clock inverter (C is the inverted CLK)
+     - 0.64 um PMOS, 0.42 um NMOS
+   * - next state D = !(TB | CLR)
+     - NOR2, 0.84 um PMOS in series, 0.42 um NMOS
+   * - master: transmission gate open while CLK is low, MB = !(M | SET), clocked feedback
+     - 0.42 um gate and feedback, NOR2 as above with a 0.84 um SET pull-down
+   * - slave: transmission gate open while CLK is high, TB = !(T | SET), clocked feedback
+     - as the master, with 0.84 um feedback PMOS
+   * - output Q = !TB
+     - 1.12 um PMOS, 0.74 um NMOS (the sizes of sg13g2_inv_1)
+
+SET forces MB and TB low at once, so Q rises two gates after SET whatever CLK does, and the
+slave's feedback then holds T high after SET falls. With 0.42 um SET pull-downs and feedback,
+SLICE2's OUT had to be 2.2 percent above its threshold LET before the latch held it. A trial run
+of the strike bench's latch search on the schematic latch, with the 0.84 um devices, gave latch
+thresholds 1.019, 1.017 and 1.009 times threshold_let_N (N = 2, 4, 10) at tt and 1.019, 1.015
+and 1.011 at ss, inside the 2 percent that the latch-threshold rows will ask. That search is not
+on the main branch yet, and the cell has no layout, so these figures will be taken again on the
+extracted latch.
+
 Ports
 -----
 
