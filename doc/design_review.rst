@@ -112,7 +112,9 @@ First review
      - latch check meaningless
      - The strike bench loads OUT with ALARM_LATCH and finds the least LET that sets Q,
        which must lie within 2 percent of threshold_let_N
-     - not built yet: the latch threshold row, added with the latch
+     - not built yet: the latch threshold row, added with the latch. A trial of the search on
+       the schematic latch led to 0.84 um SET pull-downs and slave feedback (see the cell notes,
+       ALARM_LATCH)
    * - 11
      - The platform grid has only followpins and top-metal stripes, and the halo cuts the
        rows around a macro, so nothing reaches the slice's rails
