@@ -7,6 +7,29 @@ part: 25 runs per corner, about 11 s each, for SLICE_SET_P at tt and ss. Each pl
 is judged on the shortest check that sees it, so the M4/M5 exchange needs one strike run per
 corner (row stretch_margin_let10) and the bulk strap only LVS of SLICE10.
 
+.. list-table:: ``bash .ci/run`` on a clean clone of commit c49da7c under ``taskset -c 0,1`` (2 cores)
+   :header-rows: 1
+
+   * - Step
+     - 2 cores
+   * - ``make`` (pip install, the build of every cell and slice, and the views with 84 ngspice
+       runs of characterisation)
+     - 237 s
+   * - ``make check``: build and views, already current
+     - 1 s
+   * - ``signoff run``
+     - 456 s
+   * - pytest (996 tests and 2 expected failures)
+     - 183 s
+   * - ``make check`` in all
+     - 641 s
+   * - the whole of ``.ci/run``
+     - 14 min 39 s
+
+The build and the views carry stamps in ``build/``, so ``make check`` characterises again only
+when a source is newer than the last build. Before that (commit fdbb445 below) CI characterised
+the views twice, once in ``make`` and again in ``make check``.
+
 .. list-table:: ``bash .ci/run`` on a clean clone of commit fdbb445 under ``taskset -c 0,1`` (2 cores)
    :header-rows: 1
 
@@ -28,8 +51,8 @@ corner (row stretch_margin_let10) and the bulk strap only LVS of SLICE10.
    * - the whole of ``.ci/run``
      - 19 min 44 s
 
-The views are characterised twice in CI, once by ``make`` and again by ``make check``, which
-builds everything from a clean tree. The characterisation of tt and ss takes these runs, with
+At fdbb445 the views were characterised twice, once by ``make`` and again by ``make check``,
+which then built everything from a clean tree. The characterisation of tt and ss takes these runs, with
 the time that its ngspice runs took one after another on the 2-core run above (make check's
 pass, read from the run folders):
 

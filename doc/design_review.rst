@@ -131,8 +131,8 @@ First review
      - The budget is set for 2 cores from counted runs, and each planted fault is caught
        by the shortest run that sees it
      - ``doc/ci_times.rst``: one strike bench corner is 24 ngspice runs of one thread each,
-       the characterisation is 84 runs, and the whole CI time on 2 cores (19 min 44 s with
-       the views, commit fdbb445)
+       the characterisation is 84 runs, and the whole CI time on 2 cores (14 min 39 s with
+       the views, commit c49da7c)
 
 Second review
 -------------
