@@ -171,14 +171,27 @@ def corners(path=LIMITS):
 
 # netlists
 
-def extract(names, config=CONFIG, root=ROOT):
-    """Netlists from signoff extract, the ones that signoff simulates again."""
+def extract(names, config=CONFIG, root=ROOT, to=None, logs=None):
+    """Netlists from signoff extract, the ones that signoff simulates again.
+
+    They go to build/extracted unless 'to' names another folder, with signoff's own files in 'logs'.
+    """
     if not shutil.which("signoff"):
         raise CharacteriseError("signoff is not on PATH")
-    result = subprocess.run(["signoff", "extract", config, *names], cwd=root, capture_output=True, text=True)
+    command = ["signoff", "extract", config, *names]
+    if to:
+        command += ["--to", str(to)]
+    if logs:
+        command += ["--out", str(logs)]
+    result = subprocess.run(command, cwd=root, capture_output=True, text=True)
     if result.returncode:
         raise CharacteriseError(f"signoff extract {' '.join(names)} failed: {(result.stdout + result.stderr)[-400:]}")
-    return {name: Path(root) / "build" / "extracted" / f"{name}.spice" for name in names}
+    folder = Path(to) if to else Path(root) / "build" / "extracted"
+    netlists = {name: folder / f"{name}.spice" for name in names}
+    for path in netlists.values():
+        if not path.is_file():
+            raise CharacteriseError(f"signoff extract wrote no {path}")
+    return netlists
 
 
 def read_netlist(path, cell):

@@ -117,22 +117,13 @@ def kit_cell(name, netlist):
 def extract(names, work, root=ROOT):
     """Netlists from signoff extract, written inside the run folder."""
     work = Path(work).resolve()
-    if not shutil.which("signoff"):
-        raise KitCompareError("signoff is not on PATH")
     gds = Path(root) / "build" / "gds" / f"{OURS}.gds"
     if OURS in names and not gds.is_file():
         raise KitCompareError(f"{gds} is missing; run python3 -m mesa_bulk build first")
-    folder = work / "extracted"
-    command = ["signoff", "extract", characterise.CONFIG, *names, "--out", str(work / "signoff"),
-               "--to", str(folder)]
-    result = subprocess.run(command, cwd=root, capture_output=True, text=True)
-    if result.returncode:
-        raise KitCompareError(f"signoff extract {' '.join(names)} failed: {(result.stdout + result.stderr)[-400:]}")
-    netlists = {name: folder / f"{name}.spice" for name in names}
-    for path in netlists.values():
-        if not path.is_file():
-            raise KitCompareError(f"signoff extract wrote no {path}")
-    return netlists
+    try:
+        return characterise.extract(names, root=root, to=work / "extracted", logs=work / "signoff")
+    except characterise.CharacteriseError as error:
+        raise KitCompareError(str(error)) from None
 
 
 # figures

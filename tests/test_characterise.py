@@ -269,3 +269,9 @@ def test_step_control_against_a_fixed_fine_step(name, slew, loads, fixed, tmp_pa
     for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
         for got, reference in zip(ours[arc][kind], fine[arc][kind]):
             assert abs(got - reference) <= max(0.01 * reference, 0.001), kind
+
+
+def test_extract_that_writes_no_netlist_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(subprocess, "run", lambda *args, **options: subprocess.CompletedProcess(args, 0, "", ""))
+    with pytest.raises(CharacteriseError, match="wrote no"):
+        characterise.extract(["INV_MB"], to=tmp_path / "extracted")
