@@ -489,9 +489,10 @@ def leakage_deck(cell, corner, netlist, found):
 
 
 def leakage_expression(cell, corner):
-    terms = [f"-{name}*{level_of(cell, corner, name):g}" for name in supplies(cell, 0)]
-    terms += [f"-i(vdrv_{pin.lower()})*v({node(pin, 0)})" for pin in cell.inputs]
-    return " ".join(terms).replace(" -", " - ").replace("- -", "+ ").lstrip()
+    """Power that every source delivers: a source's current flows in at its positive node."""
+    terms = [f"{name}*{level_of(cell, corner, name):g}" for name in supplies(cell, 0)]
+    terms += [f"i(vdrv_{pin.lower()})*v({node(pin, 0)})" for pin in cell.inputs]
+    return f"-({' + '.join(terms)})"
 
 
 def read_leakage(log, found):

@@ -476,7 +476,7 @@ def characterise(netlist, corner, work, jobs=1):
 
 # Liberty
 
-def constraint_text(kind_name, timing_type, tables, related="CLK"):
+def constraint_text(timing_type, tables, related="CLK"):
     lines = ["      timing () {", f'        related_pin : "{related}";', f"        timing_type : {timing_type};"]
     for table, values in tables:
         rows = ", \\\n".join(f'            "{", ".join(number(value) for value in row)}"' for row in values)
@@ -511,22 +511,22 @@ def cell_text(result, area):
               "    }"]
     for pin in INPUTS:
         rise, fall = result.capacitance[pin]["rise"] * 1e12, result.capacitance[pin]["fall"] * 1e12
-        lines += [f"    pin ({pin}) {{", '      direction : "input";', "      max_transition : 2.5074;",
+        lines += [f"    pin ({pin}) {{"] + (["      clock : true;"] if pin == "CLK" else [])
+        lines += ['      direction : "input";', "      max_transition : 2.5074;",
                   f"      capacitance : {number((rise + fall) / 2)};", f"      rise_capacitance : {number(rise)};",
                   f"      fall_capacitance : {number(fall)};", "      related_power_pin : VDD;",
                   "      related_ground_pin : VSS;"]
         if pin == "CLK":
-            lines.insert(len(lines) - 7, "      clock : true;")
             lines += width_text(("CLK", [("rise_constraint", result.pulses[("CLK", "rise_constraint")]),
                                          ("fall_constraint", result.pulses[("CLK", "fall_constraint")])]))
         if pin == "CLR":
             for timing_type in ("setup_rising", "hold_rising"):
                 tables = [(kinds[name].table, result.constraints[name]) for name in result.constraints
                           if kinds[name].timing_type == timing_type]
-                lines += constraint_text(None, timing_type, tables)
+                lines += constraint_text(timing_type, tables)
         if pin == "SET":
             for name in ("recovery", "removal"):
-                lines += constraint_text(name, kinds[name].timing_type, [(kinds[name].table, result.constraints[name])])
+                lines += constraint_text(kinds[name].timing_type, [(kinds[name].table, result.constraints[name])])
             lines += width_text(("SET", [("rise_constraint", result.pulses[("SET", "rise_constraint")])]))
         lines.append("    }")
     lines += ["    pin (Q) {", '      direction : "output";', '      function : "IQ";', "      min_capacitance : 0.001;",
