@@ -275,3 +275,29 @@ def test_extract_that_writes_no_netlist_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(subprocess, "run", lambda *args, **options: subprocess.CompletedProcess(args, 0, "", ""))
     with pytest.raises(CharacteriseError, match="wrote no"):
         characterise.extract(["INV_MB"], to=tmp_path / "extracted")
+
+
+def test_analog_pins_against_small_signal_admittance(tmp_path):
+    # the slices' BP and VG capacitances are not simulated again by signoff, so a second simulation
+    # (the imaginary part of each pin's admittance at its rest level) stands beside the 50 mV step
+    cell = characterise.CELLS["SLICE2_PSBBICS_P"]
+    corner = characterise.corners()["tt"]
+    netlist = ROOT / "build" / "extracted" / f"{cell.name}.spice"
+    if not netlist.is_file():
+        result = subprocess.run(["signoff", "extract", "signoff/mesa_bulk.toml", cell.name], cwd=ROOT,
+                                capture_output=True, text=True)
+        assert result.returncode == 0, result.stdout + result.stderr
+    _, _, analog = characterise.static_runs(cell, corner, netlist, tmp_path / "ours")
+    log = ngspice.run(characterise.leakage_deck(cell, corner, netlist, characterise.states(cell)[:1]),
+                      tmp_path / "rest", "rest")
+    rest = characterise.read_leakage(log, [{}])[1]["BP"]
+    found = {}
+    for pin, drive in (("BP", (1, 0)), ("VG", (0, 1))):
+        deck = (CASES / "second_analog.sp").read_text().format(
+            models=ngspice.model_lines(corner.process, corner.temp), netlist=netlist, rest=rest,
+            bp_ac=drive[0], vg_ac=drive[1])
+        text = ngspice.run(deck, tmp_path / pin, "ac")
+        found[pin] = float(re.search(rf"^result {pin.lower()}_c (\S+)", text, re.M)[1])
+    assert analog["BP"] == pytest.approx(found["BP"], rel=0.1)
+    assert analog["VG"] == pytest.approx(found["VG"], rel=0.1)
+    assert analog["BP"] > 3 * analog["VG"]
