@@ -71,6 +71,7 @@ class Cell:
     windows: dict = field(default_factory=lambda: {"rise": 8.0, "fall": 8.0})   # ns after a ramp, by output edge
     representative: dict = field(default_factory=dict)    # input -> the input whose run gives its tables
     borrows: str = ""                    # a cell whose first arc's tables every arc takes
+    clocked: bool = False                # characterised by sequential.py
 
     @property
     def outputs(self):
@@ -128,6 +129,8 @@ def library_cells():
                   (Arc("A", "Y", "positive_unate"),), windows={"rise": 8.0, "fall": 40.0})]
     cells += [slice_cell(monitored) for monitored in slices.SHIPPED]
     cells.append(slice_set_cell())
+    cells.append(Cell("ALARM_LATCH", ("SET", "CLK", "CLR", "Q", "VDD", "VSS"), ("SET", "CLK", "CLR"), {"Q": "IQ"},
+                      (), clocked=True))
     return {cell.name: cell for cell in cells}
 
 
@@ -812,7 +815,12 @@ def liberty_text(results, lef_dir):
     corner = results[0].corner
     text = header_text(corner, [result.cell.name for result in results])
     for result in results:
-        text += cell_text(result, area_of(result.cell, lef_dir))
+        area = area_of(result.cell, lef_dir)
+        if result.cell.clocked:
+            from . import sequential
+            text += sequential.cell_text(result, area)
+        else:
+            text += cell_text(result, area)
     return text + "}\n"
 
 
@@ -833,6 +841,20 @@ def with_lenders(cells):
     return ordered
 
 
+def start(pool, cell, corner, netlist, work):
+    if cell.clocked:
+        from . import sequential
+        return sequential.submit(pool, netlist, corner, work)
+    return submit(pool, cell, corner, netlist, work)
+
+
+def finish(cell, corner, futures, done):
+    if cell.clocked:
+        from . import sequential
+        return sequential.collect(futures, corner)
+    return collect(cell, corner, futures, done)
+
+
 def write(names, lib_dir, lef_dir, work, jobs=None, config=CONFIG, root=ROOT):
     """Characterise the cells at every corner and write one Liberty file per corner."""
     wanted = [find_cell(name) for name in names]
@@ -841,16 +863,19 @@ def write(names, lib_dir, lef_dir, work, jobs=None, config=CONFIG, root=ROOT):
     jobs = jobs or jobs_default()
     written = []
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        # every run of every cell and corner goes on one pool; the larger cells first
-        futures = {(corner.name, cell.name): submit(pool, cell, corner, netlists[cell.name], work)
-                   for cell in sorted(cells, key=lambda cell: -len(cell.ports)) for corner in corners().values()}
+        # Every run of every cell and corner goes on one pool. The latch's searches are the
+        # longest chains of runs, so they start first, then the larger cells.
+        order = sorted(cells, key=lambda cell: (not cell.clocked, -len(cell.ports)))
+        futures = {(corner.name, cell.name): start(pool, cell, corner, netlists[cell.name], work)
+                   for cell in order for corner in corners().values()}
         for corner in corners().values():
             results = {}
             for cell in cells:
-                results[cell.name] = collect(cell, corner, futures[(corner.name, cell.name)], results)
+                results[cell.name] = finish(cell, corner, futures[(corner.name, cell.name)], results)
                 result = results[cell.name]
+                spread = getattr(result, "spread", 0.0)
                 print(f"characterised {cell.name} at {corner.name} in {result.runs} ngspice runs"
-                      + (f", spread {result.spread:.2f} of the allowed" if result.spread else ""))
+                      + (f", spread {spread:.2f} of the allowed" if spread else ""))
             path = Path(lib_dir) / f"{corner.library}.lib"
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(liberty_text([results[cell.name] for cell in wanted], lef_dir))

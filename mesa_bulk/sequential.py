@@ -12,9 +12,8 @@ from . import characterise as base
 from . import ngspice
 from .characterise import LOADS_PF, SLEWS_NS, CharacteriseError, number
 
-NAME = "ALARM_LATCH"
-PORTS = ("SET", "CLK", "CLR", "Q", "VDD", "VSS")
-INPUTS = ("SET", "CLK", "CLR")
+LATCH_CELL = base.CELLS["ALARM_LATCH"]
+NAME, PORTS, INPUTS = LATCH_CELL.name, LATCH_CELL.ports, LATCH_CELL.inputs
 
 # the kit's constraint grid
 CONSTRAINT_SLEWS_NS = (0.0186, 0.51636, 1.263, 2.5074)
@@ -22,12 +21,19 @@ FAST_NS = 0.02                 # 20 to 80 percent time of the edges that are not
 READY_NS = 2.0                 # the prologue has cleared or set Q by now
 EDGE_NS = 6.0                  # 50 percent point of the clock edge under test
 OBSERVE_NS = 2.5               # Q is judged up to this long after the last edge
+ARC_START_NS = 5.5             # an arc's input ramp starts here, once Q has settled at the largest load
+ARC_WINDOW_NS = 8.0            # Q settles and the supplies come to rest within this after an arc's ramp
 PUSH_OUT = 1.1                 # a changing Q may come this much later than at a relaxed offset
 HELD = 0.1                     # share of VDD that a Q which must not change may move
 STEPS = 9
 OFFSETS_NS = (-1.5, 1.5)       # search range of setup, hold, recovery and removal
 WIDTH_MARGIN_NS = 2.0          # a pulse this much longer than its ramp must pass
 COARSE_STEP_NS = 0.05
+# A Q that must clear in time comes late near the limit, and at 50 ps steps setup, hold and
+# recovery came out up to 80 ps off those at 5 ps. At 10 ps every point lay within one bisection step.
+PUSH_OUT_STEP_NS = 0.01
+SETTLE_S = 1e-3                # leakage is read this long after the last edge
+SETTLED = 0.01                 # share by which leakage may still move over the last half of that
 
 
 class SequentialError(CharacteriseError):
@@ -135,12 +141,24 @@ def constraint_stimulus(kind, offset_ns, pin_slew_ns, clock_slew_ns):
 
 PULSES = (("CLK", "rise_constraint"), ("CLK", "fall_constraint"), ("SET", "rise_constraint"))
 
+# levels of CLK and CLR while SET sets Q, which decide what SET has to overcome
+SET_SIDES = ((0, 0), (0, 1), (1, 0), (1, 1))
 
-def pulse_stimulus(pin, table, width_ns, slew_ns):
+
+def set_prologue(side):
+    """Q low, with CLK and CLR at the side state's levels."""
+    clock, clear = side
+    stimulus = prologue(q_high=False, clr_high=bool(clear))
+    if clock:
+        stimulus.edge("CLK", 2.2e-9, ramp_s(FAST_NS), 1.0)
+    return stimulus
+
+
+def pulse_stimulus(pin, table, width_ns, slew_ns, side=(0, 0)):
     """A pulse whose 50 percent points lie width_ns apart; Q must end at the level it sets."""
     edge = EDGE_NS * 1e-9
     if pin == "SET":
-        stimulus = prologue(q_high=False, clr_high=False)
+        stimulus = set_prologue(side)
         stimulus.pulse("SET", edge, width_ns * 1e-9, ramp_s(slew_ns))
     elif table == "rise_constraint":
         stimulus = prologue(q_high=True, clr_high=True)
@@ -162,19 +180,15 @@ def pulse_met(pin, q, vdd):
 
 # decks
 
-def grid_lines(stimuli, slews_ns):
-    """Breakpoints through each edge under test, as characterise puts them, so that arcs are exact."""
-    points = [(0.0, 0.0)]
-    for slew in sorted(set(slews_ns)):
-        step = base.fine_step(slew)
-        count = int(math.ceil((ramp_s(slew) + base.FINE_AFTER_NS * 1e-9) / step))
-        start = EDGE_NS * 1e-9 - ramp_s(slew) / 2
-        points += [(start + (index + 0.5) * step, 0.0) for index in range(count)]
-    points = sorted(set(points))
+def grid_lines(start_s, slew_ns):
+    """Breakpoints through an arc's ramp that starts at start_s, as characterise puts them."""
+    step = base.fine_step(slew_ns)
+    count = int(math.ceil((ramp_s(slew_ns) + base.FINE_AFTER_NS * 1e-9) / step))
+    points = [(0.0, 0.0)] + [(start_s + (index + 0.5) * step, 0.0) for index in range(count)]
     return [f"Vgrid grid 0 PWL({' '.join(f'{time:.6e} {level:g}' for time, level in points)})", "Rgrid grid 0 1meg"]
 
 
-def deck(netlist, corner, stimuli, loads, title, grid_slews=()):
+def deck(netlist, corner, stimuli, loads, title, grid=None, observe_ns=OBSERVE_NS, step_ns=COARSE_STEP_NS):
     lines = [f"* {NAME} {title} at {corner.name}", ngspice.model_lines(corner.process, corner.temp),
              f".include {Path(netlist).resolve()}"]
     saved = []
@@ -185,18 +199,19 @@ def deck(netlist, corner, stimuli, loads, title, grid_slews=()):
         lines.append(f"X{index} {nets['SET']} {nets['CLK']} {nets['CLR']} q_{index} vdd_{index} 0 {NAME}")
         lines.append(f"Cload_{index} q_{index} 0 {load:g}p")
         saved += [f"v({nets[pin]})" for pin in INPUTS] + [f"v(q_{index})", f"i(vsup_{index})"]
-    if grid_slews:
-        lines += grid_lines(stimuli, grid_slews)
-    stop = max(stimulus.last for stimulus in stimuli) + OBSERVE_NS * 1e-9
-    step = COARSE_STEP_NS * 1e-9
+    if grid:
+        lines += grid_lines(*grid)
+    stop = max(stimulus.last for stimulus in stimuli) + observe_ns * 1e-9
+    step = step_ns * 1e-9
     lines += [".control", f"tran {step:.4e} {stop:.6e} 0 {step:.4e}", f"write run.raw {' '.join(saved)}",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def run(netlist, corner, stimuli, loads, folder, title, grid_slews=()):
+def run(netlist, corner, stimuli, loads, folder, title, grid=None, observe_ns=OBSERVE_NS, step_ns=COARSE_STEP_NS):
+    """One ngspice run of the stimuli; grid is (start in s, slew in ns) of a ramp that needs fine steps."""
     folder = Path(folder)
-    ngspice.run(deck(netlist, corner, stimuli, loads, title, grid_slews), folder, "run")
+    ngspice.run(deck(netlist, corner, stimuli, loads, title, grid, observe_ns, step_ns), folder, "run")
     columns = ngspice.read_raw(folder / "run.raw")
     (folder / "run.raw").unlink()
     return columns
@@ -236,14 +251,15 @@ def verdict(kind, times, columns, index, vdd, reference_s=None):
 
 # searches
 
-def bisect(passes, low, high, steps=STEPS):
+def bisect(passes, low, high, steps=STEPS, first=None):
     """Least passing value of each point between low (must fail) and high (must pass).
 
-    passes(values) judges one value per point in one run. A point that passes at its low end or
-    fails at its high end is an error, so that no search reports its own limit.
+    passes(values) judges one value per point in one run, and first, where given, judges the run
+    of both ends instead. A point that passes at its low end or fails at its high end is an error,
+    so that no search reports its own limit.
     """
     count = len(low)
-    ends = passes(list(low) + list(high))
+    ends = (first or passes)(list(low) + list(high))
     for index in range(count):
         if ends[index]:
             raise SequentialError(f"point {index} passes at the low end of its search ({low[index]:.4g} ns)")
@@ -268,75 +284,105 @@ def grid():
 class Runner:
     """Numbered runs of one search, each in its own folder."""
 
-    def __init__(self, netlist, corner, folder):
-        self.netlist, self.corner, self.folder, self.count = netlist, corner, Path(folder), 0
+    def __init__(self, netlist, corner, folder, step_ns=COARSE_STEP_NS):
+        self.netlist, self.corner, self.folder, self.step_ns, self.count = netlist, corner, Path(folder), step_ns, 0
 
-    def __call__(self, stimuli, loads, title, grid_slews=()):
-        columns = run(self.netlist, self.corner, stimuli, loads, self.folder / f"run{self.count}", title, grid_slews)
+    def __call__(self, stimuli, loads, title):
+        columns = run(self.netlist, self.corner, stimuli, loads, self.folder / f"run{self.count}", title,
+                      step_ns=self.step_ns)
         self.count += 1
         return columns
 
 
-def constraint(kind, netlist, corner, folder):
-    """The 4 x 4 table of one kind, rows by constrained-pin slew and columns by clock slew, in ns."""
-    points = grid()
-    runner = Runner(netlist, corner, folder)
-    reference = None
-    if kind.changes:
-        relaxed = [constraint_stimulus(kind, OFFSETS_NS[1], *point) for point in points]
-        columns = runner(relaxed, [0.001] * len(points), f"{kind.name} relaxed")
-        reference = []
-        for index in range(len(points)):
-            met, delay = verdict(kind, columns["time"], columns, index, corner.vdd)
-            if not met:
-                raise SequentialError(f"{kind.name}: Q does not fall at the relaxed offset, point {index}")
-            reference.append(delay)
+def search(kind, netlist, corner, folder, points):
+    """Least passing offset of one kind at each (constrained-pin slew, clock slew) point, in ns."""
+    runner = Runner(netlist, corner, folder, PUSH_OUT_STEP_NS if kind.changes else COARSE_STEP_NS)
+    count = len(points)
+    reference = []
+
+    def simulate(offsets):
+        stimuli = [constraint_stimulus(kind, offset, *points[index % count]) for index, offset in enumerate(offsets)]
+        return runner(stimuli, [0.001] * len(stimuli), kind.name)
+
+    def judge(columns, size):
+        return [verdict(kind, columns["time"], columns, index, corner.vdd,
+                        reference[index % count] if reference else None)[0] for index in range(size)]
+
+    def ends(offsets):
+        # The high end is the relaxed offset, so its clock-to-Q is the reference of the push-out.
+        columns = simulate(offsets)
+        if kind.changes:
+            for index in range(count):
+                met, delay = verdict(kind, columns["time"], columns, count + index, corner.vdd)
+                if not met:
+                    raise SequentialError(f"{kind.name}: Q does not fall at the relaxed offset "
+                                          f"({offsets[count + index]:.4g} ns), point {index}")
+                reference.append(delay)
+        return judge(columns, len(offsets))
 
     def passes(offsets):
-        stimuli = [constraint_stimulus(kind, offset, *points[index % len(points)])
-                   for index, offset in enumerate(offsets)]
-        columns = runner(stimuli, [0.001] * len(stimuli), kind.name)
-        return [verdict(kind, columns["time"], columns, index, corner.vdd,
-                        reference[index % len(points)] if reference else None)[0] for index in range(len(stimuli))]
+        return judge(simulate(offsets), len(offsets))
 
-    found = bisect(passes, [OFFSETS_NS[0]] * len(points), [OFFSETS_NS[1]] * len(points))
-    return [found[row * 4:(row + 1) * 4] for row in range(4)], runner.count
+    found = bisect(passes, [OFFSETS_NS[0]] * count, [OFFSETS_NS[1]] * count, first=ends)
+    return found, runner.count
+
+
+def constraint(kind, netlist, corner, folder):
+    """The 4 x 4 table of one kind, rows by constrained-pin slew and columns by clock slew, in ns."""
+    found, count = search(kind, netlist, corner, folder, grid())
+    return [found[row * 4:(row + 1) * 4] for row in range(4)], count
 
 
 def pulse_width(pin, table, netlist, corner, folder):
+    """Least pulse width at each slew of the constraint grid, the widest side state's, in ns."""
     runner = Runner(netlist, corner, folder)
+    sides = SET_SIDES if pin == "SET" else ((0, 0),)
+    points = [(slew, side) for slew in CONSTRAINT_SLEWS_NS for side in sides]
 
     def passes(widths):
-        stimuli = [pulse_stimulus(pin, table, width, CONSTRAINT_SLEWS_NS[index % 4])
+        stimuli = [pulse_stimulus(pin, table, width, *points[index % len(points)])
                    for index, width in enumerate(widths)]
         columns = runner(stimuli, [0.001] * len(stimuli), f"{pin} {table}")
         return [pulse_met(pin, columns[f"q_{index}"], corner.vdd) for index in range(len(stimuli))]
 
-    high = [ramp_s(slew) * 1e9 + WIDTH_MARGIN_NS for slew in CONSTRAINT_SLEWS_NS]
-    return bisect(passes, [0.0] * 4, high), runner.count
+    high = [ramp_s(slew) * 1e9 + WIDTH_MARGIN_NS for slew, _ in points]
+    found = bisect(passes, [0.0] * len(points), high)
+    return widest(found, len(sides)), runner.count
 
 
-def arc_row(pin, netlist, corner, folder, row):
-    """Clock-to-Q (Q falling) or SET-to-Q (Q rising) at one input slew and every load."""
+def widest(found, sides):
+    """The largest of each run of 'sides' values."""
+    return [max(found[start:start + sides]) for start in range(0, len(found), sides)]
+
+
+def arc_row(pin, netlist, corner, folder, row, loads=LOADS_PF):
+    """Clock-to-Q (Q falling) or SET-to-Q (Q rising) at one input slew and every load.
+
+    SET sets Q from every side state of CLK and CLR, and each figure is the largest of them.
+    """
     slew = SLEWS_NS[row]
-    stimuli = []
-    for _ in LOADS_PF:
-        if pin == "CLK":
-            stimulus = prologue(q_high=True, clr_high=True)
-        else:
-            stimulus = prologue(q_high=False, clr_high=False)
-        stimulus.edge(pin, EDGE_NS * 1e-9, ramp_s(slew), 1.0)
-        stimuli.append(stimulus)
-    columns = run(netlist, corner, stimuli, LOADS_PF, Path(folder) / f"slew{row}", f"{pin} to Q", (slew,))
-    times = columns["time"]
     rising = pin == "SET"
-    start = EDGE_NS * 1e-9 - ramp_s(slew) / 2
+    cases = [(side, load) for side in (SET_SIDES if rising else ((1, 1),)) for load in loads]
+    start = ARC_START_NS * 1e-9
+    stimuli = []
+    for side, _ in cases:
+        stimulus = set_prologue(side) if rising else prologue(q_high=True, clr_high=True)
+        stimulus.edge(pin, start + ramp_s(slew) / 2, ramp_s(slew), 1.0)
+        stimuli.append(stimulus)
+    columns = run(netlist, corner, stimuli, [load for _, load in cases], Path(folder) / f"slew{row}",
+                  f"{pin} to Q", (start, slew), ARC_WINDOW_NS)
+    times = columns["time"]
     span, part = base.window(times, columns, start, times[-1])
     found = {"delay": [], "transition": [], "energy": []}
-    for index, load in enumerate(LOADS_PF):
-        what = f"{NAME} {corner.name} {pin}->Q slew {slew:g} ns load {load:g} pF"
-        delay, transition = base.edge_figures(span, part[f"{pin.lower()}_{index}"], part[f"q_{index}"],
-                                              corner.vdd, True, rising, what)
+    for index, (side, load) in enumerate(cases):
+        what = f"{NAME} {corner.name} {pin}->Q slew {slew:g} ns load {load:g} pF, CLK {side[0]} CLR {side[1]}"
+        q = part[f"q_{index}"]
+        for at, level in ((0, 0.0 if rising else corner.vdd), (-1, corner.vdd if rising else 0.0)):
+            if abs(q[at] - level) > base.SETTLED * corner.vdd:
+                raise SequentialError(f"{what}: Q is {q[at]:.3f} V at the {'start' if at == 0 else 'end'} of its "
+                                      f"window, not settled")
+        delay, transition = base.edge_figures(span, part[f"{pin.lower()}_{index}"], q, corner.vdd, True, rising,
+                                              what)
         current = part[f"i(vsup_{index})"]
         energy = -base.integral(span, current) * corner.vdd
         late = span >= span[0] + base.REST_AT * (span[-1] - span[0])
@@ -345,7 +391,9 @@ def arc_row(pin, netlist, corner, folder, row):
         found["delay"].append(delay * 1e9)
         found["transition"].append(transition * 1e9)
         found["energy"].append(energy * 1e12)
-    return found
+    # one row of loads for each side state, and the largest of each column counts
+    width = len(loads)
+    return {name: [max(values[column::width]) for column in range(width)] for name, values in found.items()}
 
 
 # pins and leakage
@@ -388,22 +436,19 @@ def static(netlist, corner, folder):
     lines += [charge.source(pin, nets[pin], corner.vdd) for pin in INPUTS]
     lines += [f"Vsup_c vdd_c 0 {corner.vdd:g}", f"X_c {nets['SET']} {nets['CLK']} {nets['CLR']} q_c vdd_c 0 {NAME}"]
     saved += ["v(q_c)"] + [f"i(v{nets[pin]})" for pin in INPUTS]
-    lines += [".control", "tran 1e-11 16e-9 0 1e-11", f"write run.raw {' '.join(saved)}", ".endc", ".end"]
+    # The inner nodes of the transistor stacks float once their gates are off and settle through
+    # leakage for hundreds of microseconds, so a second, long transient gives the leakage.
+    lines += [".control", "tran 1e-11 16e-9 0 1e-11", f"write run.raw {' '.join(saved)}",
+              f"tran 1e-11 {SETTLE_S:g} 0 {SETTLE_S / 20:g}", f"write settled.raw {' '.join(saved)}",
+              ".endc", ".end"]
     folder = Path(folder)
     ngspice.run("\n".join(lines) + "\n", folder, "run")
     columns = ngspice.read_raw(folder / "run.raw")
+    settled = ngspice.read_raw(folder / "settled.raw")
     (folder / "run.raw").unlink()
+    (folder / "settled.raw").unlink()
+    leakage = [settled_leakage(settled, index, state, corner.vdd) for index, state in enumerate(STATES)]
     times = columns["time"]
-    leakage = []
-    for index, state in enumerate(STATES):
-        q = columns[f"q_{index}"]
-        if abs(q[-1] - state["Q"] * corner.vdd) > HELD * corner.vdd:
-            raise SequentialError(f"leakage state {state}: Q ends at {q[-1]:.3f} V")
-        keep = times >= 12e-9
-        power = -base.integral(times[keep], columns[f"i(vsup_{index})"][keep]) * corner.vdd
-        for pin in INPUTS:
-            power -= base.integral(times[keep], columns[f"i(v{pin.lower()}_{index})"][keep]) * state[pin] * corner.vdd
-        leakage.append(power / (times[keep][-1] - times[keep][0]) * 1e12)
     if columns["q_c"][-1] < (1 - HELD) * corner.vdd:
         raise SequentialError("Q moved while the pin charges were taken")
     capacitance = {}
@@ -415,6 +460,26 @@ def static(netlist, corner, folder):
             found[edge] = abs(base.integral(span, part[f"i(v{pin.lower()}_c)"])) / corner.vdd
         capacitance[pin] = found
     return leakage, capacitance
+
+
+def settled_leakage(columns, index, state, vdd):
+    """Power that every source of one instance delivers at the end of the long run, in pW."""
+    times = columns["time"]
+    q = columns[f"q_{index}"]
+    if abs(q[-1] - state["Q"] * vdd) > HELD * vdd:
+        raise SequentialError(f"leakage state {state}: Q ends at {q[-1]:.3f} V")
+
+    def power(at):
+        found = -np.interp(at, times, columns[f"i(vsup_{index})"]) * vdd
+        for pin in INPUTS:
+            found -= np.interp(at, times, columns[f"i(v{pin.lower()}_{index})"]) * state[pin] * vdd
+        return found * 1e12
+
+    end, middle = power(times[-1]), power(times[-1] / 2)
+    if abs(end - middle) > SETTLED * abs(end):
+        raise SequentialError(f"leakage state {state}: {middle:.4g} pW half way and {end:.4g} pW at the end "
+                              f"of {times[-1] * 1e6:g} us, not settled within {SETTLED:.0%}")
+    return end
 
 
 # one corner
@@ -436,16 +501,19 @@ class Result:
 
 
 def submit(pool, netlist, corner, work):
+    base.read_netlist(netlist, LATCH_CELL)
     folder = Path(work) / NAME / corner.name
     if folder.exists():
         shutil.rmtree(folder)
-    return {"clock": [pool.submit(arc_row, "CLK", netlist, corner, folder / "clock", row) for row in range(7)],
-            "preset": [pool.submit(arc_row, "SET", netlist, corner, folder / "preset", row) for row in range(7)],
-            "constraints": {kind.name: pool.submit(constraint, kind, netlist, corner, folder / kind.name)
-                            for kind in KINDS},
-            "pulses": {(pin, table): pool.submit(pulse_width, pin, table, netlist, corner,
-                                                 folder / f"width_{pin}_{table}") for pin, table in PULSES},
-            "static": pool.submit(static, netlist, corner, folder / "static")}
+    # the searches are chains of ten runs each, so they go on the pool first
+    found = {"constraints": {kind.name: pool.submit(constraint, kind, netlist, corner, folder / kind.name)
+                             for kind in sorted(KINDS, key=lambda kind: not kind.changes)},
+             "pulses": {(pin, table): pool.submit(pulse_width, pin, table, netlist, corner,
+                                                  folder / f"width_{pin}_{table}") for pin, table in PULSES}}
+    found["preset"] = [pool.submit(arc_row, "SET", netlist, corner, folder / "preset", row) for row in range(7)]
+    found["clock"] = [pool.submit(arc_row, "CLK", netlist, corner, folder / "clock", row) for row in range(7)]
+    found["static"] = pool.submit(static, netlist, corner, folder / "static")
+    return found
 
 
 def collect(futures, corner):
@@ -457,8 +525,8 @@ def collect(futures, corner):
         return merged
 
     constraints, runs = {}, 14
-    for name, future in futures["constraints"].items():
-        constraints[name], count = future.result()
+    for kind in KINDS:
+        constraints[kind.name], count = futures["constraints"][kind.name].result()
         runs += count
     pulses = {}
     for key, future in futures["pulses"].items():
@@ -546,9 +614,6 @@ def cell_text(result, area):
     return text + "    }\n  }\n"
 
 
-LATCH_CELL = base.Cell(NAME, PORTS, INPUTS, {"Q": "IQ"}, ())
-
-
 # Verilog
 
 def liberty_values(liberty_path):
@@ -589,9 +654,13 @@ def liberty_values(liberty_path):
 
 
 def verilog_text(liberty_path):
-    values = liberty_values(liberty_path)
+    return model_text(liberty_values(liberty_path), Path(liberty_path).name)
+
+
+def model_text(values, source):
+    """The model with the specify figures of liberty_values, in ns, read from the Liberty file 'source'."""
     figure = {name: f"{value:.3f}" for name, value in values.items()}
-    return f"""// Generated by mesa_bulk/sequential.py from {Path(liberty_path).name}
+    return f"""// Generated by mesa_bulk/sequential.py from {source}
 `timescale 1ns/10ps
 `celldefine
 module {NAME} (SET, CLK, CLR, Q, VDD, VSS);
