@@ -7,7 +7,7 @@ from .schematic import SchematicError, length_um, read_schematic
 from .tech import DEVICE_TYPES
 
 CELLS = ("INV_MB", "PSTR", "BBICS_P", "PSBBICS_P", "SLICE_END",
-         "SLICE2_PSBBICS_P", "SLICE4_PSBBICS_P", "SLICE10_PSBBICS_P", "SLICE_SET_P")
+         "SLICE2_PSBBICS_P", "SLICE4_PSBBICS_P", "SLICE10_PSBBICS_P", "SLICE_SET_P", "ALARM_LATCH")
 LIBRARY = "mesa_bulk"
 BIDIRECTIONAL = ("VDD", "VSS", "BP")
 DIRECTIONS = {"input": "I", "output": "O", "inout": "B"}
@@ -45,8 +45,13 @@ def device_name(name):
 # Verilog pin directions
 
 def read_verilog(cell, verilog_dir):
-    """Port list and {port: I, O or B} of module CELL in verilog_dir/CELL.v."""
-    path = Path(verilog_dir) / f"{cell}.v"
+    """Port list and {port: I, O or B} of module CELL in verilog_dir/CELL.v.
+
+    verilog_dir may also be a list of folders, and the first that holds CELL.v is read.
+    """
+    folders = [verilog_dir] if isinstance(verilog_dir, (str, Path)) else list(verilog_dir)
+    paths = [Path(folder) / f"{cell}.v" for folder in folders]
+    path = next((path for path in paths if path.is_file()), paths[0])
     try:
         text = path.read_text()
     except FileNotFoundError:

@@ -4,7 +4,7 @@ import math
 import re
 from pathlib import Path
 
-from . import characterise
+from . import characterise, sequential
 from .liberty import read
 
 # the specify delays are taken at the kit grid's index_1[1] and index_2[1]
@@ -117,6 +117,8 @@ def module_text(cell, library):
 
 def text(cell_name, liberty_path):
     cell = cell_of(cell_name)
+    if cell.clocked:
+        return sequential.verilog_text(liberty_path)
     return module_text(cell, read(liberty_path))
 
 
@@ -124,7 +126,8 @@ def write(cell_names, liberty_path, out_dir):
     """Write CELL.v for every cell into out_dir; nothing is written unless every model can be made."""
     cells = [cell_of(name) for name in cell_names]
     library = read(liberty_path)
-    texts = {cell.name: module_text(cell, library) for cell in cells}
+    texts = {cell.name: sequential.verilog_text(liberty_path) if cell.clocked else module_text(cell, library)
+             for cell in cells}
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     written = []

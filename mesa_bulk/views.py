@@ -42,7 +42,8 @@ def library(lib_dir="build/lib", verilog_dir="build/verilog", cdl_dir="build/cdl
     names = list(characterise.CELLS)
     written = characterise.write(names, lib_dir, lef_dir, work, jobs)
     written += verilog.write(names, tt_library(lib_dir), verilog_dir)
-    written += cdl.write(list(cdl.CELLS), ROOT / "schematics", ROOT / "verilog", cdl_dir)
+    # pin directions from the models just written, and the committed ones for cells with no Liberty
+    written += cdl.write(list(cdl.CELLS), ROOT / "schematics", [verilog_dir, ROOT / "verilog"], cdl_dir)
     return written
 
 
@@ -64,13 +65,12 @@ def one(name, out="build/views", work="build/characterise", jobs=None):
     lef = ROOT / "build" / "lef" / f"{name}.lef"
     shutil.copyfile(lef, folder / lef.name)
     written.append(folder / lef.name)
-    written += cdl.write([name], ROOT / "schematics", ROOT / "verilog", folder)
     if name in NO_LIBERTY:
         shutil.copyfile(ROOT / "verilog" / f"{name}.v", folder / f"{name}.v")
         written.append(folder / f"{name}.v")
         print(f"{name} has no Liberty view: {NO_LIBERTY[name]}")
-        return written
-    libraries = characterise.write([name], folder, ROOT / "build" / "lef", work, jobs)
-    written += libraries
-    written += verilog.write([name], tt_library(folder), folder)
+    else:
+        written += characterise.write([name], folder, ROOT / "build" / "lef", work, jobs)
+        written += verilog.write([name], tt_library(folder), folder)
+    written += cdl.write([name], ROOT / "schematics", [folder, ROOT / "verilog"], folder)
     return written

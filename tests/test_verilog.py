@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from mesa_bulk import cdl, characterise, verilog
+from mesa_bulk import cdl, characterise, sequential, verilog
 from mesa_bulk import slice as slices
 from mesa_bulk.liberty import LibertyError
 from mesa_bulk.verilog import VerilogError, text, write
@@ -75,8 +75,13 @@ def test_model_keeps_present_statements(name):
 @pytest.mark.parametrize("name", list(characterise.CELLS))
 def test_every_cell_keeps_ports_and_function(name):
     cell = characterise.CELLS[name]
-    written = [f"module {name} ({', '.join(cell.ports)});"]
-    written += [line.strip() for line in verilog.declarations(cell) + verilog.function_lines(cell)]
+    if cell.clocked:
+        figures = dict.fromkeys(("clock", "preset", "setup", "hold", "recovery", "removal", "clock_high",
+                                 "clock_low", "set_high"), 0.1)
+        written = statements(sequential.model_text(figures, "cells.lib"))
+    else:
+        written = [f"module {name} ({', '.join(cell.ports)});"]
+        written += [line.strip() for line in verilog.declarations(cell) + verilog.function_lines(cell)]
     assert written == statements(present_model(name))
 
 
