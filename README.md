@@ -85,7 +85,7 @@ python -m mesa_bulk views                   # the library's views in build/lib, 
 
 | Path | Contains |
 |---|---|
-| mesa_bulk/ | the package: tech.py, pcells/, cells/ (one layout generator per cell), slice.py, neighbours.py, lef.py, schematic.py, relations.py, characterise.py (Liberty from ngspice), liberty.py (Liberty reader), verilog.py (models with specify), cdl.py (CDL views in the kit's style), views.py (the views command), ngspice.py, hand.py, strike.py (the strike bench), bulk.py (bulk check of an extracted INV_MB), kit_compare.py (INV_MB against sg13g2_inv_1), run.py |
+| mesa_bulk/ | the package: tech.py, pcells/, cells/ (one layout generator per cell), slice.py, neighbours.py, lef.py, schematic.py, relations.py, characterise.py (Liberty from ngspice), sequential.py (the arcs, constraints and pulse widths of ALARM_LATCH), liberty.py (Liberty reader), verilog.py (models with specify), cdl.py (CDL views in the kit's style), views.py (the views command), ngspice.py, hand.py, strike.py (the strike bench), bulk.py (bulk check of an extracted INV_MB), kit_compare.py (INV_MB against sg13g2_inv_1), run.py |
 | benches/ | SPICE testbenches of the cells with no logic function |
 | schematics/ | hand-written SPICE subcircuits, the source of every device size |
 | lef/, lib/, verilog/, cdl/ | committed views; `signoff` holds the LEF, the Liberty files (within 1 percent), the generated Verilog models and the CDL equal to a fresh build |
