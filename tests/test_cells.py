@@ -169,6 +169,22 @@ LIMITS = [
     ("PSTR", {"XM4": {"w": "6.85u", "ng": "5"}, "XM5": {"w": "0.8u", "ng": "1"}}, "XM4 at w = 6.85 um"),
     ("PSTR", {"XM6": {"w": "4.01u"}}, "puts a finger off the 5 nm grid"),
     ("PSTR", {"XM6": {"m": "2"}}, "XM6 has m=2"),
+
+    # ALARM_LATCH, rows and gate-line contacts
+    ("ALARM_LATCH", {"XMNQ": {"w": "0.94u"}}, None),
+    ("ALARM_LATCH", {"XMNQ": {"w": "0.95u"}}, "XMNQ at w = 0.95 um is over 0.94 um, the widest that its row holds"),
+    ("ALARM_LATCH", {"XMPQ": {"w": "1.22u"}}, None),
+    ("ALARM_LATCH", {"XMPQ": {"w": "1.23u"}}, "XMPQ at w = 1.23 um is over 1.22 um"),
+    ("ALARM_LATCH", {"XMNC": {"w": "0.3u"}}, None),
+    ("ALARM_LATCH", {"XMNC": {"w": "0.29u"}}, "XMNC at w = 0.29 um is under 0.3 um"),
+    ("ALARM_LATCH", {"XMT1N": {"w": "0.485u"}}, None),
+    ("ALARM_LATCH", {"XMT1N": {"w": "0.49u"}}, "XMT1N at w = 0.49 um is over 0.485 um, the widest that keeps Cnt.e"),
+    ("ALARM_LATCH", {"XMPM1": {"w": "1.17u"}}, None),
+    ("ALARM_LATCH", {"XMPM1": {"w": "1.175u"}}, "XMPM1 at w = 1.175 um is over 1.17 um"),
+    ("ALARM_LATCH", {"XMPD1": {"l": "0.15u"}}, "XMND2 shares a gate line with XMPD1, so their l must be equal, not 0.13 and 0.15 um"),
+    ("ALARM_LATCH", {"XMNS1": {"ng": "2"}}, "XMNS1 has ng=2"),
+    ("ALARM_LATCH", {"XMPQ": {"l": "0.4u"}, "XMNQ": {"l": "0.4u"}}, None),
+    ("ALARM_LATCH", {"XMPQ": {"l": "0.405u"}, "XMNQ": {"l": "0.405u"}}, "XMPQ at l = 0.405 um is over 0.4 um"),
 ]
 
 
@@ -238,6 +254,9 @@ def test_slice_refuses_its_inverter(schematics):
     ("PSBBICS_P", "psbbics_p_extra_device.spice", "PSBBICS_P: the layout draws no XM9"),
     ("PSBBICS_P", "psbbics_p_two_stretchers.spice", "instantiates BBICS_P, PSTR, PSTR, but the layout draws"),
     ("SLICE_END", "slice_end_with_device.spice", "SLICE_END: the layout draws no XM1"),
+    ("ALARM_LATCH", "alarm_latch_series_swapped.spice",
+     "ALARM_LATCH: XMPD1 joins D and ND, but its gate line lies between the columns ND and VDD"),
+    ("ALARM_LATCH", "alarm_latch_bulk_on_vss.spice", "ALARM_LATCH: XMPQ has its bulk on VSS, not VDD"),
 ])
 def test_refuses_schematic(schematics, cell, case, message):
     schematics.use(cell, case)

@@ -90,9 +90,10 @@ def check_nets(devices):
             bulk = "VDD" if device.model.endswith("pmos") else "VSS"
             if device.nets[3] != bulk:
                 raise CellError(f"{NAME}: {device.name} has its bulk on {device.nets[3]}, not {bulk}")
-            if device.l != devices[pair[0]].l:
-                raise CellError(f"{NAME}: {device.name} shares a gate line with {pair[0]}, so their l must "
-                                f"be equal")
+            first = devices[pair[0]]
+            if device.l != first.l:
+                raise CellError(f"{NAME}: {device.name} shares a gate line with {first.name}, so their l must "
+                                f"be equal, not {device.l:g} and {first.l:g} um")
             if device.ng != 1:
                 raise CellError(f"{NAME}: {device.name} has ng={device.ng}, but the layout draws one finger")
 
@@ -107,9 +108,26 @@ def check_sizes(devices, rules):
         if width > most:
             raise CellError(f"{NAME}: {device.name} at w = {device.w:g} um is over {length(most)} um, the "
                             f"widest that its row holds")
+        longest = 2 * (um(GATE_PITCH) // 2 - rules.Cnt_a // 2 - rules.Cnt_f)
+        if um(device.l) > longest:
+            raise CellError(f"{NAME}: {device.name} at l = {device.l:g} um is over {length(longest)} um, the "
+                            f"longest that keeps Cnt.f from the columns beside its gate line")
         if width < rules.Cnt_a + 2 * rules.Cnt_c:
             raise CellError(f"{NAME}: {device.name} at w = {device.w:g} um is under "
                             f"{length(rules.Cnt_a + 2 * rules.Cnt_c)} um, the narrowest that holds a contact")
+
+
+def check_room(devices, room):
+    """Each device must keep its rule from the contacts and bars on its own gate line."""
+    n_bottom, p_top = um(NMOS_BOTTOM), um(PMOS_TOP)
+    for (p_name, n_name), keeps in room.items():
+        for low, high, rule in keeps:
+            for name, most in ((n_name, low - n_bottom), (p_name, p_top - high)):
+                device = devices[name]
+                if um(device.w) > most:
+                    what = "contact" if rule == "Cnt.e" else "poly bar"
+                    raise CellError(f"{NAME}: {device.name} at w = {device.w:g} um is over {length(most)} um, the "
+                                    f"widest that keeps {rule} from the {what} on its gate line")
 
 
 def sites():
@@ -222,6 +240,7 @@ def draw(canvas):
     cap = rules.Gat_c
     n_end, p_end = n_bottom - cap, p_top + cap
     gate_x = {}
+    room = {}
     for x, pair, left in gates:
         p, n = (devices[name] for name in pair)
         for name in pair:
@@ -235,6 +254,7 @@ def draw(canvas):
                 continue
             canvas.rect("GatPoly", x - pad, contact_at - pad, x + pad, contact_at + pad)
             canvas.contact(x, contact_at)
+            room[pair] = [(contact_at - half_cont - rules.Cnt_e, contact_at + half_cont + rules.Cnt_e, "Cnt.e")]
             strip.add(x, p_gate, contact_at - land_half, contact_at + land_half, via_wide)
             continue
 
@@ -243,6 +263,7 @@ def draw(canvas):
         if bar:
             bar_y = um(bars[bar][1])
             bar_low, bar_high = bar_y - rules.Gat_a // 2, bar_y - rules.Gat_a // 2 + rules.Gat_a
+            room[pair] = [(bar_low - rules.Gat_d, bar_high + rules.Gat_d, "Gat.d")]
             for row, name in enumerate(pair):
                 device = devices[name]
                 if name in on_bar:
@@ -254,6 +275,7 @@ def draw(canvas):
                         y = um(LOW_CONTACT)
                         canvas.rect("GatPoly", x - pad, y - pad, x + pad, y + pad)
                         canvas.contact(x, y)
+                        room[pair].append((y - half_cont - rules.Cnt_e, y + half_cont + rules.Cnt_e, "Cnt.e"))
                         strip.add(x, bar, y - land_half, y + land_half, via_wide)
                     continue
                 y = um(HIGH_CONTACT) if row == 0 else um(LOW_CONTACT)
@@ -263,6 +285,7 @@ def draw(canvas):
                     canvas.rect("GatPoly", x - half, n_end, x + half, y)
                 canvas.rect("GatPoly", x - pad, y - pad, x + pad, y + pad)
                 canvas.contact(x, y)
+                room[pair].append((y - half_cont - rules.Cnt_e, y + half_cont + rules.Cnt_e, "Cnt.e"))
                 strip.add(x, device.nets[1], y - land_half, y + land_half, via_wide)
             continue
         for row, device in ((0, p), (1, n)):
@@ -273,7 +296,10 @@ def draw(canvas):
                 canvas.rect("GatPoly", x - half, n_end, x + half, y)
             canvas.rect("GatPoly", x - pad, y - pad, x + pad, y + pad)
             canvas.contact(x, y)
+            room.setdefault(pair, []).append((y - half_cont - rules.Cnt_e, y + half_cont + rules.Cnt_e, "Cnt.e"))
             strip.add(x, device.nets[1], y - land_half, y + land_half, via_wide)
+
+    check_room(devices, room)
 
     for net, (names, y) in bars.items():
         xs = [gate_x[name] for name in names]
