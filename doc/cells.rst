@@ -126,12 +126,28 @@ high clears Q unless SET is high. It has 28 transistors (``schematics/ALARM_LATC
 
 SET forces MB and TB low at once, so Q rises two gates after SET whatever CLK does, and the
 slave's feedback then holds T high after SET falls. With 0.42 um SET pull-downs and feedback,
-SLICE2's OUT had to be 2.2 percent above its threshold LET before the latch held it. A trial run
-of the strike bench's latch search on the schematic latch, with the 0.84 um devices, gave latch
-thresholds 1.019, 1.017 and 1.009 times threshold_let_N (N = 2, 4, 10) at tt and 1.019, 1.015
-and 1.011 at ss, inside the 2 percent that the latch-threshold rows will ask. That search is not
-on the main branch yet, and the cell has no layout, so these figures will be taken again on the
-extracted latch.
+SLICE2's OUT had to be 2.2 percent above its threshold LET before the latch held it, so both
+are 0.84 um.
+
+The layout is a row cell of 26 sites (12.48 x 3.78 um, 47.2 um2), against 27 sites and 49.0 um2
+for sg13g2_dfrbpq_1. Every transistor sits on a gate line of one pitch (0.78 um), with the
+source and drain columns halfway between. Three runs of diffusion hold the output inverter
+and clock inverter, then the NOR that forms D with both transmission gates and both
+feedback stages, then the two SET NORs. A Metal1 strip on a column or a gate line keeps M1.b
+from its neighbours even where it widens for a Via1, so each net between columns takes one
+horizontal Metal2 track (seven tracks, 0.42 um apart) and drops to its strips. The
+transmission gates and the slave feedback put CLK on the PMOS, the NMOS and the PMOS of three
+neighbouring gate lines. A poly bar between the rows joins those three halves under the M and
+T columns, so CLK needs one contact there and C and CLK each need one track. The two SET gate
+lines are joined by poly in the same way.
+
+.. image:: images/alarm_latch.png
+   :width: 100%
+
+The generator checks each device against the two columns beside its gate line, so the
+schematic's series order must follow the layout's. The NWell (from 1.75 um) and pSD (1.76 to
+3.60 um) cover the cell from edge to edge and 0.24 um and 0.07 um past it, as the kit's row
+cells draw them, so both merge with a kit neighbour's.
 
 Ports
 -----
@@ -183,6 +199,22 @@ Ports
      - OUT
      - Metal2
      - x 4.365 to 6.695, y 2.24 to 2.44
+   * - ALARM_LATCH
+     - Q
+     - Metal1
+     - x 0.165 to 0.375, y 0.57 to 3.19
+   * - ALARM_LATCH
+     - CLK
+     - Metal1
+     - x 1.335 to 1.545, y 0.42 to 3.36
+   * - ALARM_LATCH
+     - CLR
+     - Metal1
+     - x 2.625 to 2.835, y 0.42 to 3.36
+   * - ALARM_LATCH
+     - SET
+     - Metal1
+     - x 10.155 to 10.365, y 0.42 to 3.36
 
 Every cell has VDD and VSS on its Metal1 rails. PSBBICS_P has BP and VG where BBICS_P has
 them.
@@ -244,12 +276,24 @@ that the layout halves must lie on the 10 nm grid. Beyond that:
      - first-stage l
      - not 0.17 to 0.24
      - the two stages' PMOS implants either merge or keep pSD.b
+   * - ALARM_LATCH
+     - every device
+     - one finger, 0.30 to 0.94 (NMOS) or 1.22 (PMOS), l at most 0.40, equal l on a gate line
+     - NW.d and pSD.i between the rows, Cnt.f from the columns
+   * - ALARM_LATCH
+     - devices on a gate line with a contact or poly bar between the rows
+     - NMOS up to the contact less Cnt.e (0.485 under a 1.205 um contact), PMOS down to it
+       (1.17 under the SET contact)
+     - Cnt.e and Gat.d
 
 PSTR's well never starts lower than 1.61 um, its height in the shipped cell, because a lower
 well meets the NMOS of sg13g2_o21ai_1 abutting the right edge within NW.d. PSTR grows by
 whole sites with its finger count. These limits were found by building about 250 schematic
 variants and running each through signoff's drc and lvs groups, and ``tests/test_cells.py``
-holds a case just past each of them.
+holds a case just past each of them. ALARM_LATCH's limits were run through signoff's drc and lvs
+groups in two variants of its schematic, one with every device at 0.30 um and one with the
+output inverter, the clock inverter's PMOS, the D NOR's PMOS and the SET devices at their
+widest and the output inverter at l = 0.40 um, and both passed.
 
 Sign-off
 --------

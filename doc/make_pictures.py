@@ -7,7 +7,8 @@ from pathlib import Path
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
-PICTURES = {"slice10.png": "SLICE10_PSBBICS_P", "psbbics_p.png": "PSBBICS_P", "inv_mb.png": "INV_MB"}
+PICTURES = {"slice10.png": "SLICE10_PSBBICS_P", "psbbics_p.png": "PSBBICS_P", "inv_mb.png": "INV_MB",
+            "alarm_latch.png": "ALARM_LATCH"}
 
 
 def main():
@@ -22,8 +23,13 @@ def main():
         view.load_layer_props(str(properties))
         view.max_hier()
         view.zoom_fit()
-        width = 1600 if cell.startswith("SLICE") else 800
-        view.save_image(str(ROOT / "doc" / "images" / picture), width, width * 2 // 3 if cell.startswith("SLICE") else 800)
+        if cell.startswith("SLICE"):
+            size = (1600, 1066)
+        elif cell == "ALARM_LATCH":
+            size = (1600, 560)
+        else:
+            size = (800, 800)
+        view.save_image(str(ROOT / "doc" / "images" / picture), *size)
         print(f"wrote doc/images/{picture}")
     return 0
 
