@@ -34,6 +34,24 @@ STOP = 6e-9
 STEP = 1e-12
 JUNCTION_DROP = 0.6        # a forward-biased drain junction, for the loop-back flag
 
+# latch runs: the clear, then the strike
+LATCH = "ALARM_LATCH"
+LATCH_PORTS = ("SET", "CLK", "CLR", "Q", "VDD", "VSS")
+LATCH_NETLIST = ROOT / "build" / "extracted" / f"{LATCH}.spice"
+LATCH_BRACKET = 0.03
+LATCH_AGREEMENT = 0.02     # the latch threshold lies within this share of threshold_let_N
+LATCH_STEPS = 5
+CLEARED = 0.1              # share of VDD that Q may hold before the strike
+CLEAR_EDGE = 30e-12
+CLOCK_RISE, CLOCK_FALL, CLEAR_FALL = 0.1e-9, 0.4e-9, 0.5e-9
+LATCH_STRIKE_AT = 0.7e-9
+
+# Near threshold OUT is back below VDD/10 within about 1.6 ns of the strike at ss, so the latch
+# runs end 3 ns after it. A run whose OUT is still high at the end fails.
+LATCH_STOP = LATCH_STRIKE_AT + 3e-9
+QUIET_RISE, QUIET_FALL, QUIET_STOP = 0.7e-9, 2.7e-9, 4.7e-9
+QUIET_EDGE = 10e-12
+
 
 class StrikeError(RuntimeError):
     pass
@@ -238,16 +256,7 @@ def deck_text(lets, header, netlist, inv_mb, data_file, sizes=SIZES, stop=STOP, 
              "* The supply node is not called vdd: on a long instance line ngspice's parameter",
              "* substitution replaces a node named like the vdd parameter with its value.",
              "Vdd vpwr 0 {vdd}", "Vss vss 0 0", "Vg vg 0 {vg}"]
-    nets = []
-    for size in sizes:
-        nets += slice_nets(size)
-    lines.append(f"Xset {' '.join(nets + ['vpwr', 'vss'])} SLICE_SET_P")
-    for size in sizes:
-        area, perimeter = island_figures(size)
-        prefix = f"s{size}_"
-        lines.append(f"Xload{size} {prefix}y{size - 1} {prefix}load vpwr vpwr vss INV_MB")
-        lines.append(f"Xwell{size} {prefix}bp vss ddnwpsub ab={area:.4f}p pb={perimeter:.4f}u")
-        lines.append(source_line(f"Istrike{size}", f"{prefix}bp", f"{prefix}y0", lets[size]))
+    lines += struck_lines(lets, sizes)
     vectors = []
     for size in sizes:
         prefix = f"s{size}_"
@@ -261,6 +270,21 @@ def deck_text(lets, header, netlist, inv_mb, data_file, sizes=SIZES, stop=STOP, 
     lines += ["set wr_singlescale", "set wr_vecnames", "option numdgt=9",
               f"wrdata {data_file} {' '.join(vectors)}", ".endc", ".end"]
     return "\n".join(lines) + "\n", vectors
+
+
+def struck_lines(lets, sizes=SIZES, delay=STRIKE_AT):
+    """SLICE_SET_P with chained inputs, each slice loaded, with its well diode and its strike."""
+    nets = []
+    for size in sizes:
+        nets += slice_nets(size)
+    lines = [f"Xset {' '.join(nets + ['vpwr', 'vss'])} SLICE_SET_P"]
+    for size in sizes:
+        area, perimeter = island_figures(size)
+        prefix = f"s{size}_"
+        lines.append(f"Xload{size} {prefix}y{size - 1} {prefix}load vpwr vpwr vss INV_MB")
+        lines.append(f"Xwell{size} {prefix}bp vss ddnwpsub ab={area:.4f}p pb={perimeter:.4f}u")
+        lines.append(source_line(f"Istrike{size}", f"{prefix}bp", f"{prefix}y0", lets[size], delay))
+    return lines
 
 
 def meas_lines(tag, size, probe, level):
@@ -285,6 +309,142 @@ def switching_deck(header, netlist, inv_mb, data_file, sizes=SIZES):
     lines += [".dc Vforce 0 {vdd} 1m", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
               "run", f"wrdata {data_file} {' '.join(f'v(s{size}_out)' for size in sizes)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+# latch decks
+
+def latch_subcircuit(path):
+    """The ALARM_LATCH subcircuit of a netlist file, with its ports and transistors checked."""
+    path = Path(path)
+    if not path.is_file():
+        raise StrikeError(f"latch netlist missing: {path}; signoff extract writes it once {LATCH} has a layout")
+    try:
+        text = path.read_text()
+    except (UnicodeDecodeError, OSError) as error:
+        raise StrikeError(f"latch netlist {path} cannot be read: {error}") from None
+    text = re.sub(r"\n\+", " ", text)
+    openings = re.findall(rf"^\.subckt\s+{LATCH}\s", text, re.M | re.I)
+    found = re.findall(rf"^\.subckt\s+{LATCH}([ \t][^\n]*)\n(.*?)^\.ends\b", text, re.M | re.S | re.I)
+    if len(openings) != 1 or len(found) != 1:
+        raise StrikeError(f"{path}: expected one .subckt {LATCH} closed by .ends, found {len(openings)} "
+                          f"openings and {len(found)} closed")
+    ports, body = found[0]
+    if re.search(r"^\.subckt\b", body, re.M | re.I):
+        raise StrikeError(f"{path}: {LATCH} has no .ends before the next .subckt")
+    if tuple(port.upper() for port in ports.split()) != LATCH_PORTS:
+        raise StrikeError(f"{path}: {LATCH} has ports {ports.split()}, expected {' '.join(LATCH_PORTS)}")
+    for kind in ("sg13_lv_nmos", "sg13_lv_pmos"):
+        if not re.search(rf"^X\S*\s.*\s{kind}\b", body, re.M | re.I):
+            raise StrikeError(f"{path}: {LATCH} holds no {kind}")
+    return f".subckt {LATCH}{ports}\n{body}.ends {LATCH}\n"
+
+
+def level_source(name, node, points):
+    """A PWL source between 0 and {vdd}; points are (time in s, 0 or 1)."""
+    text = " ".join(f"{time:.4e} {'{vdd}' if high else 0}" for time, high in points)
+    return f"{name} {node} 0 PWL({text})"
+
+
+def clear_lines():
+    """CLR high and one CLK pulse clear every latch, then CLK and CLR rest low."""
+    clock = [(0, 0), (CLOCK_RISE, 0), (CLOCK_RISE + CLEAR_EDGE, 1), (CLOCK_FALL, 1), (CLOCK_FALL + CLEAR_EDGE, 0)]
+    clear = [(0, 1), (CLEAR_FALL, 1), (CLEAR_FALL + CLEAR_EDGE, 0)]
+    return [level_source("Vclk", "clk", clock), level_source("Vclr", "clr", clear)]
+
+
+def latch_lines(sizes=SIZES):
+    return [f"Xlatch{size} s{size}_out clk clr s{size}_q vpwr vss {LATCH}" for size in sizes]
+
+
+def latch_vectors(sizes=SIZES):
+    vectors = []
+    for size in sizes:
+        vectors += [f"v(s{size}_out)", f"v(s{size}_q)"]
+    return vectors
+
+
+def run_lines(stop, vectors, data_file):
+    return [f".tran {STEP:.0e} {stop:.3e} 0 {STEP:.0e}", ".control", f"save {' '.join(vectors)}", "run",
+            "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+            f"wrdata {data_file} {' '.join(vectors)}", ".endc", ".end"]
+
+
+def latch_deck_text(lets, header, netlist, inv_mb, latch, data_file, sizes=SIZES):
+    """One run with an ALARM_LATCH on every OUT: the clear, then every slice struck at its own LET."""
+    lines = ["strike on SLICE_SET_P with latches", f".include {header}", f".include {netlist}",
+             f".include {inv_mb}", f".include {latch}", "Vdd vpwr 0 {vdd}", "Vss vss 0 0", "Vg vg 0 {vg}"]
+    lines += clear_lines() + struck_lines(lets, sizes, LATCH_STRIKE_AT) + latch_lines(sizes)
+    vectors = latch_vectors(sizes)
+    return "\n".join(lines + run_lines(LATCH_STOP, vectors, data_file)) + "\n", vectors
+
+
+def quiet_latch_deck_text(header, netlist, latch, data_file, sizes=SIZES):
+    """Every monitored input rises and falls at once after the clear, with no strike.
+
+    As in the quiet-switching benches, the inputs share one 10 ps source, the outputs are
+    unloaded and BP has no well diode, which leaves BP at its lightest.
+    """
+    lines = ["quiet switching of SLICE_SET_P with latches", f".include {header}", f".include {netlist}",
+             f".include {latch}", "Vdd vpwr 0 {vdd}", "Vss vss 0 0", "Vg vg 0 {vg}"]
+    lines += clear_lines()
+    lines.append(level_source("Va", "a", [(0, 0), (QUIET_RISE, 0), (QUIET_RISE + QUIET_EDGE, 1), (QUIET_FALL, 1),
+                                          (QUIET_FALL + QUIET_EDGE, 0)]))
+    nets = []
+    for size in sizes:
+        prefix = f"s{size}_"
+        nets += ["a"] * size + [f"{prefix}y{i}" for i in range(size)]
+        nets += [f"{prefix}bp", "vg", f"{prefix}sense", f"{prefix}out"]
+    lines.append(f"Xset {' '.join(nets + ['vpwr', 'vss'])} SLICE_SET_P")
+    lines += latch_lines(sizes)
+    vectors = latch_vectors(sizes)
+    for size in sizes:
+        vectors += [f"v(s{size}_y{i})" for i in range(size)]
+    return "\n".join(lines + run_lines(QUIET_STOP, vectors, data_file)) + "\n", vectors
+
+
+def switched(times, columns, sizes, vdd):
+    """Every monitored output is high before the inputs rise, low before they fall and high at the end.
+
+    A deck whose inputs do not switch would leave Q low for no reason, so it fails.
+    """
+    for size in sizes:
+        for i in range(size):
+            y = columns[f"v(s{size}_y{i})"]
+            levels = [float(np.interp(at, times, y)) for at in (QUIET_RISE, QUIET_FALL)] + [float(y[-1])]
+            if not (levels[0] > 0.9 * vdd and levels[1] < 0.1 * vdd and levels[2] > 0.9 * vdd):
+                raise StrikeError(f"SLICE{size}: Y{i} reads {', '.join(f'{v:.3f}' for v in levels)} V before the "
+                                  f"rise, before the fall and at the end, so the inputs did not switch")
+
+
+def cleared(times, q, before, vdd, what):
+    """Q just before the first disturbance; above VDD/10 the clear did not take and the run fails."""
+    value = float(np.interp(before, times, q))
+    if value > CLEARED * vdd:
+        raise StrikeError(f"{what}: Q is {value:.3f} V at {before * 1e9:.2f} ns, above VDD/10, so the clear "
+                          f"did not hold")
+    return value
+
+
+def latch_states(times, columns, sizes, vdd):
+    """Whether each slice's latch ends set, after checking that it was clear before the strike.
+
+    Returns the states and the highest Q just before the strike.
+    """
+    states, before = {}, []
+    for size in sizes:
+        q, out = columns[f"v(s{size}_q)"], columns[f"v(s{size}_out)"]
+        before.append(cleared(times, q, LATCH_STRIKE_AT, vdd, f"SLICE{size} before the strike"))
+        if out[-1] > CLEARED * vdd:
+            raise StrikeError(f"SLICE{size}: OUT is still {out[-1]:.3f} V at the end of the run, so Q shows "
+                              f"nothing held")
+        end = float(q[-1])
+        if end > vdd / 2:
+            states[size] = True
+        elif end < CLEARED * vdd:
+            states[size] = False
+        else:
+            raise StrikeError(f"SLICE{size}: Q ends at {end:.3f} V, neither set nor clear")
+    return states, max(before)
 
 
 def read_data(path, names):
@@ -426,7 +586,7 @@ def measured(log, tag, size):
 class Bench:
     """The runs of one corner, each in its own folder under work."""
 
-    def __init__(self, work, header, netlist, vdd, vg, sizes=SIZES, stop=STOP):
+    def __init__(self, work, header, netlist, vdd, vg, sizes=SIZES, stop=STOP, latch=None):
         self.work = Path(work)
         self.work.mkdir(parents=True, exist_ok=True)
         self.header = Path(header).resolve()
@@ -438,6 +598,10 @@ class Bench:
         source = Path(netlist).read_text()
         self.netlist = self.work / "cells_m1.spice"
         self.netlist.write_text(with_ammeter(source))
+        self.latch = None
+        if latch is not None:
+            self.latch = self.work / "latch.spice"
+            self.latch.write_text(latch_subcircuit(latch))
         self.runs = 0
 
     def switching(self):
@@ -463,6 +627,26 @@ class Bench:
         self.runs += 1
         times, columns = read_data(folder / "strike.dat", vectors)
         return times, columns, log
+
+    def latch_strike(self, lets, name):
+        deck, vectors = latch_deck_text(lets, self.header, self.netlist, self.inv_mb, self.needs_latch(),
+                                        "strike.dat", self.sizes)
+        return self.latch_run(deck, vectors, name, "strike.dat")
+
+    def quiet_latch(self, name="quiet_latch"):
+        deck, vectors = quiet_latch_deck_text(self.header, self.netlist, self.needs_latch(), "quiet.dat", self.sizes)
+        return self.latch_run(deck, vectors, name, "quiet.dat")
+
+    def needs_latch(self):
+        if self.latch is None:
+            raise StrikeError("the latch runs need a latch netlist")
+        return self.latch
+
+    def latch_run(self, deck, vectors, name, data):
+        folder = self.work / name
+        run_ngspice(deck, folder, name)
+        self.runs += 1
+        return read_data(folder / data, vectors)
 
 
 def corner(bench, vdd):
@@ -587,6 +771,89 @@ def corner(bench, vdd):
     return figures
 
 
+def latch_threshold(bench, vdd, thresholds):
+    """Least LET that sets each slice's latch, bisected between 0.97 and 1.03 times its threshold.
+
+    All three slices share each run. A search that sets Q already at its low end reports 0, one
+    that never sets it at its high end reports 1000, and so does a slice with no threshold.
+    """
+    searches = {size: Bisection(thresholds[size] * (1 - LATCH_BRACKET), thresholds[size] * (1 + LATCH_BRACKET),
+                                LATCH_STEPS)
+                for size in bench.sizes if thresholds[size] not in (STUCK, DEAF)}
+    before = []
+    runs = 0
+
+    def judge(lets, name, sizes):
+        nonlocal runs
+        times, columns = bench.latch_strike({size: lets.get(size, 1.0) for size in bench.sizes}, name)
+        runs += 1
+        states, highest = latch_states(times, columns, sizes, vdd)
+        before.append(highest)
+        return states
+
+    # both ends
+    if searches:
+        ends = [judge({size: search.low for size, search in searches.items()}, "latch_low_end", list(searches)),
+                judge({size: search.high for size, search in searches.items()}, "latch_high_end", list(searches))]
+        for size, search in searches.items():
+            search.ends(ends[0][size], ends[1][size])
+
+    # bisection of the searches still open; the others are struck at their threshold
+    step = 0
+    while not all(search.finished for search in searches.values()):
+        open_sizes = [size for size, search in searches.items() if not search.finished]
+        lets = {size: (search.next_let() if size in open_sizes else thresholds[size])
+                for size, search in searches.items()}
+        states = judge(lets, f"latch_bisect_{step:02d}", open_sizes)
+        for size in open_sizes:
+            searches[size].step(states[size])
+        step += 1
+
+    figures = {}
+    for size in bench.sizes:
+        search = searches.get(size)
+        result = search.result if search else DEAF
+        figures[f"latch_threshold_n{size}"] = result
+        figures[f"latch_threshold_ratio_n{size}"] = latch_ratio(search, thresholds[size]) if search else DEAF
+    if before:
+        figures["latch_q_before_v"] = max(before)
+    figures["latch_runs"] = runs
+    return figures
+
+
+def latch_ratio(search, threshold):
+    """Latch threshold over threshold_let_N from a finished search.
+
+    The latch threshold lies above the search's low end and at or below its high end. The high
+    end is taken, except where the lower limit of agreement falls between the two: the low end
+    is taken there, so that a ratio the search cannot place on one side of the limit fails.
+    """
+    if search.result in (STUCK, DEAF):
+        return search.result
+    low, high = search.low / threshold, search.high / threshold
+    return low if low < 1 - LATCH_AGREEMENT <= high else high
+
+
+def quiet_latch(bench, vdd):
+    """Highest Q of the three latches while every monitored input switches, after the clear.
+
+    Q is taken from the first input edge on, because the end of the clear couples a few
+    millivolts into Q that have nothing to do with the slices.
+    """
+    times, columns = bench.quiet_latch()
+    switched(times, columns, bench.sizes, vdd)
+    figures = {}
+    after = times >= QUIET_RISE
+    for size in bench.sizes:
+        q = columns[f"v(s{size}_q)"]
+        cleared(times, q, QUIET_RISE, vdd, f"SLICE{size} before the inputs switch")
+        figures[f"quiet_latch_q_n{size}_v"] = float(q[after].max())
+        figures[f"quiet_latch_out_n{size}_v"] = float(columns[f"v(s{size}_out)"][after].max())
+    figures["quiet_latch_q_v"] = max(figures[f"quiet_latch_q_n{size}_v"] for size in bench.sizes)
+    figures["quiet_latch_out_v"] = max(figures[f"quiet_latch_out_n{size}_v"] for size in bench.sizes)
+    return figures
+
+
 def single_let(bench, vdd, let):
     """OUT and SENSE widths at VDD/2 from one run that strikes every slice at one LET."""
     half = vdd / 2
@@ -615,7 +882,12 @@ def main(argv=None):
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     parser.add_argument("--vg", type=float, default=float(os.environ.get("SIGNOFF_VG", "nan")))
-    parser.add_argument("--let", type=float, help="one run at this LET, widths and margins at VDD/2 only")
+    parser.add_argument("--latch", default=str(LATCH_NETLIST),
+                        help=f"netlist holding {LATCH} (default: %(default)s)")
+    mode = parser.add_mutually_exclusive_group()
+    mode.add_argument("--let", type=float, help="one run at this LET, widths and margins at VDD/2 only")
+    mode.add_argument("--quiet-latch", action="store_true",
+                      help="one run in which every monitored input switches, with a latch on every OUT")
     args = parser.parse_args(argv)
     if not args.work or not args.header or not args.netlist or math.isnan(args.vdd) or math.isnan(args.vg):
         print("strike: give --work, --header, --netlist, --vdd and --vg, or run it from signoff", file=sys.stderr)
@@ -623,8 +895,19 @@ def main(argv=None):
     try:
         if args.let is not None and not LOWEST <= args.let <= HIGHEST:
             raise StrikeError(f"--let must lie between {LOWEST:g} and {HIGHEST:g}, not {args.let:g}")
-        bench = Bench(args.work, args.header, args.netlist, args.vdd, args.vg)
-        figures = corner(bench, args.vdd) if args.let is None else single_let(bench, args.vdd, args.let)
+
+        # the latch netlist is read before any run, so that a missing one fails at once
+        latch = None if args.let is not None else args.latch
+        bench = Bench(args.work, args.header, args.netlist, args.vdd, args.vg, latch=latch)
+        if args.let is not None:
+            figures = single_let(bench, args.vdd, args.let)
+        elif args.quiet_latch:
+            figures = quiet_latch(bench, args.vdd)
+        else:
+            figures = corner(bench, args.vdd)
+            thresholds = {size: figures[f"threshold_let_n{size}"] for size in bench.sizes}
+            figures.update(latch_threshold(bench, args.vdd, thresholds))
+            figures["runs"] = bench.runs
     except (StrikeError, HandError, SchematicError, OSError) as error:
         print(f"strike: {error}", file=sys.stderr)
         return 1

@@ -945,3 +945,370 @@ def test_planted_bug_fails_the_fake_corner(tmp_path, name, figure):
                             cwd=tmp_path, capture_output=True, text=True, timeout=300)
     assert result.returncode == 1, result.stdout[-2000:] + result.stderr[-2000:]
     assert f'figures["{figure}"]' in result.stdout
+
+
+# latch netlist
+
+def latch_text():
+    text = (CASES / "latch.spice").read_text()
+    return text[text.index(".subckt"):]
+
+
+def write_latch(folder, text):
+    path = folder / "ALARM_LATCH.spice"
+    path.write_text(text)
+    return path
+
+
+def test_latch_subcircuit_of_the_schematic(tmp_path):
+    found = strike.latch_subcircuit(write_latch(tmp_path, "* title\n" + latch_text() + ".subckt OTHER a b\n.ends\n"))
+    assert found.splitlines()[0] == ".subckt ALARM_LATCH SET CLK CLR Q VDD VSS"
+    assert found.splitlines()[-1] == ".ends ALARM_LATCH"
+    assert "OTHER" not in found
+    assert found.count("sg13_lv_") == latch_text().count("sg13_lv_")
+
+
+def test_latch_subcircuit_with_continued_ports(tmp_path):
+    text = latch_text().replace("SET CLK CLR Q VDD VSS", "SET CLK CLR\n+ Q VDD VSS", 1)
+    assert strike.latch_subcircuit(write_latch(tmp_path, text)).splitlines()[0].split()[2:] == list(strike.LATCH_PORTS)
+
+
+@pytest.mark.parametrize("text, message", [
+    pytest.param("", "one .subckt", id="empty"),
+    pytest.param("* only a title\n", "one .subckt", id="no_subcircuit"),
+    pytest.param(latch_text().replace(".ends ALARM_LATCH", ""), "one .subckt", id="no_ends"),
+    pytest.param(latch_text().replace(".ends ALARM_LATCH", "") + ".subckt OTHER a b\n.ends\n", "no .ends before",
+                 id="ends_of_the_next"),
+    pytest.param(latch_text() * 2, "2 openings", id="twice"),
+    pytest.param(latch_text().replace("SET CLK CLR Q VDD VSS", "CLK SET CLR Q VDD VSS", 1), "ports", id="swapped"),
+    pytest.param(latch_text().replace("SET CLK CLR Q VDD VSS", "SET CLK CLR Q VDD", 1), "ports", id="short"),
+    pytest.param(latch_text().replace("sg13_lv_nmos", "nokit_nmos"), "no sg13_lv_nmos", id="no_nmos"),
+    pytest.param(latch_text().replace("sg13_lv_pmos", "nokit_pmos"), "no sg13_lv_pmos", id="no_pmos"),
+    pytest.param(latch_text().replace("ALARM_LATCH", "ALARM_LATCHX"), "one .subckt", id="other_name"),
+])
+def test_garbled_latch_netlist_fails(tmp_path, text, message):
+    with pytest.raises(StrikeError, match=message):
+        strike.latch_subcircuit(write_latch(tmp_path, text))
+
+
+def test_latch_netlist_that_is_not_text_fails(tmp_path):
+    path = tmp_path / "ALARM_LATCH.spice"
+    path.write_bytes(b"\xff\xfe\x00.subckt ALARM_LATCH\x80\x81")
+    with pytest.raises(StrikeError, match="cannot be read"):
+        strike.latch_subcircuit(path)
+
+
+def test_missing_latch_netlist_fails(tmp_path):
+    with pytest.raises(StrikeError, match="latch netlist missing"):
+        strike.latch_subcircuit(tmp_path / "ALARM_LATCH.spice")
+
+
+@pytest.mark.parametrize("garbled", [False, True])
+def test_bench_without_a_good_latch_fails_before_any_run(tmp_path, monkeypatch, capsys, garbled):
+    def no_run(*args, **options):
+        raise AssertionError("ngspice ran")
+    monkeypatch.setattr(strike, "run_ngspice", no_run)
+    latch = tmp_path / "ALARM_LATCH.spice"
+    if garbled:
+        latch.write_text(latch_text().replace(".ends ALARM_LATCH", ""))
+    netlist = tmp_path / "set.spice"
+    netlist.write_text(SET.format(m1=f"X15 VDD S10_BP S10_BP {M1_TAIL}"))
+    for mode in ([], ["--quiet-latch"]):
+        assert strike.main(["--work", str(tmp_path / "work"), "--header", "h", "--netlist", str(netlist),
+                            "--vdd", "1.2", "--vg", "0.8", "--latch", str(latch)] + mode) == 1
+        assert "ALARM_LATCH" in capsys.readouterr().err
+
+
+def test_default_latch_netlist_is_the_extracted_one():
+    assert strike.LATCH_NETLIST == Path(__file__).resolve().parent.parent / "build" / "extracted" / "ALARM_LATCH.spice"
+
+
+# latch decks
+
+def pwl_points(line):
+    fields = re.fullmatch(r"\S+ \S+ 0 PWL\(([^)]*)\)", line)[1].split()
+    return [(float(time), 1.2 if level == "{vdd}" else float(level)) for time, level in zip(fields[::2], fields[1::2])]
+
+
+def level_at(points, at):
+    times, levels = zip(*points)
+    return float(np.interp(at, times, levels))
+
+
+def test_latch_deck_clears_then_strikes(monkeypatch):
+    monkeypatch.setattr(strike, "island_figures", lambda size: (100.0, 40.0))
+    lets = {2: 1.0, 4: 2.0, 10: 4.0}
+    deck, vectors = strike.latch_deck_text(lets, "header.spice", "cells.spice", "INV_MB.spice", "latch.spice", "s.dat")
+    lines = deck.splitlines()
+    assert ".include latch.spice" in lines
+
+    # SET is the slice's OUT, and every latch shares the clock and the clear
+    for size in strike.SIZES:
+        assert f"Xlatch{size} s{size}_out clk clr s{size}_q vpwr vss ALARM_LATCH" in lines
+        assert {f"v(s{size}_out)", f"v(s{size}_q)"} <= set(vectors)
+
+    # CLR is high at both clock edges, and both rest low well before the strike
+    clock = pwl_points(next(line for line in lines if line.startswith("Vclk ")))
+    clear = pwl_points(next(line for line in lines if line.startswith("Vclr ")))
+    rise, fall = [at for at, _ in strike.crossings(*zip(*clock), 0.6)]
+    assert level_at(clock, 0) == 0 and level_at(clock, (rise + fall) / 2) == 1.2
+    assert level_at(clear, rise) == 1.2 and level_at(clear, fall) == 1.2
+    for points in (clock, clear):
+        assert points[-1][1] == 0 and points[-1][0] <= strike.LATCH_STRIKE_AT - 0.1e-9
+
+    # every strike starts after the clear, and the run ends 3 ns later
+    sources = [exp_fields(line) for line in lines if line.startswith("Istrike")]
+    assert len(sources) == 3
+    for name, plus, minus, fields in sources:
+        size = int(name.removeprefix("Istrike"))
+        assert (plus, minus) == (f"s{size}_bp", f"s{size}_y0")
+        assert fields[1] == close(strike.amplitude(lets[size]), rel=1e-6)
+        assert fields[2] == fields[4] == close(strike.LATCH_STRIKE_AT, rel=1e-9)
+    assert any(line.startswith(".tran") and f"{strike.LATCH_STOP:.3e}" in line for line in lines)
+
+
+def test_quiet_latch_deck_switches_every_input_at_once():
+    deck, vectors = strike.quiet_latch_deck_text("header.spice", "cells.spice", "latch.spice", "q.dat")
+    lines = deck.splitlines()
+    assert not any(line.startswith(("Istrike", "Xwell", "Xload")) for line in lines)
+    instance = next(line for line in lines if line.startswith("Xset ")).split()
+    ports = instance[1:-1]
+    assert instance[-1] == "SLICE_SET_P" and len(ports) == 46
+    assert ports.count("a") == 16
+
+    # in SLICE_SET_P's order the inputs come first in every slice
+    start = 0
+    for size in strike.SIZES:
+        assert ports[start:start + size] == ["a"] * size
+        assert ports[start + size:start + 2 * size] == [f"s{size}_y{i}" for i in range(size)]
+        start += 2 * size + 4
+        assert f"Xlatch{size} s{size}_out clk clr s{size}_q vpwr vss ALARM_LATCH" in lines
+        assert f"v(s{size}_y{size - 1})" in vectors
+
+    # the inputs rise only after the clear has ended, and fall again before the end
+    clear = pwl_points(next(line for line in lines if line.startswith("Vclr ")))
+    inputs = pwl_points(next(line for line in lines if line.startswith("Va ")))
+    edges = strike.crossings(*zip(*inputs), 0.6)
+    assert [sense for _, sense in edges] == [1, -1]
+    assert clear[-1][0] < edges[0][0] < edges[1][0] < strike.QUIET_STOP
+
+
+# latch threshold on a fake bench
+
+THRESHOLDS = {2: 0.961, 4: 1.111, 10: 1.563}
+RESOLUTION = ((1 + strike.LATCH_BRACKET) / (1 - strike.LATCH_BRACKET)) ** (1 / 2 ** strike.LATCH_STEPS)
+
+
+class FakeLatches:
+    """Stands in for Bench in latch_threshold(): each slice's latch ends set from its own LET on,
+    and OUT gives one pulse after the strike."""
+
+    sizes = strike.SIZES
+
+    def __init__(self, ratios, thresholds=THRESHOLDS, q_before=None, q_end=None, out_end=None):
+        self.sets_from = {size: None if ratio is None else ratio * thresholds[size] for size, ratio in ratios.items()}
+        self.q_before = q_before or {}
+        self.q_end = q_end or {}
+        self.out_end = out_end or {}
+        self.calls = []
+        self.times = np.linspace(0, strike.LATCH_STOP, 3701)
+
+    def latch_strike(self, lets, name):
+        self.calls.append((dict(lets), name))
+        columns = {}
+        after = self.times > strike.LATCH_STRIKE_AT + 0.2e-9
+        for size in self.sizes:
+            start = self.sets_from[size]
+            sets = start is not None and lets[size] >= start
+            end = self.q_end.get(size, 1.2 if sets else 0.0)
+            columns[f"v(s{size}_q)"] = np.where(after, end, self.q_before.get(size, 0.0))
+            points = ([0, strike.LATCH_STRIKE_AT + 0.1e-9, strike.LATCH_STRIKE_AT + 0.2e-9,
+                       strike.LATCH_STRIKE_AT + 1.0e-9, strike.LATCH_STRIKE_AT + 1.2e-9, strike.LATCH_STOP],
+                      [0, 0, 1.2, 1.2, self.out_end.get(size, 0.0), self.out_end.get(size, 0.0)])
+            columns[f"v(s{size}_out)"] = np.interp(self.times, *points)
+        return self.times, columns
+
+
+def search(bench, thresholds=THRESHOLDS):
+    return strike.latch_threshold(bench, 1.2, thresholds)
+
+
+@pytest.mark.parametrize("ratios", [{2: 1.019, 4: 1.017, 10: 1.009}, {2: 1.009, 4: 1.017, 10: 1.019}])
+def test_latch_search_closes_on_each_slice(ratios):
+    bench = FakeLatches(ratios)
+    figures = search(bench)
+    assert figures["latch_runs"] == len(bench.calls) == 7
+    assert [name for _, name in bench.calls[:2]] == ["latch_low_end", "latch_high_end"]
+    for size, ratio in ratios.items():
+        found = figures[f"latch_threshold_n{size}"]
+        assert ratio * THRESHOLDS[size] <= found <= ratio * THRESHOLDS[size] * RESOLUTION * (1 + 1e-12)
+        assert figures[f"latch_threshold_ratio_n{size}"] == close(found / THRESHOLDS[size])
+
+    # every run strikes each slice inside its own bracket
+    for lets, _ in bench.calls:
+        for size in strike.SIZES:
+            assert 0.97 * THRESHOLDS[size] * (1 - 1e-12) <= lets[size] <= 1.03 * THRESHOLDS[size] * (1 + 1e-12)
+
+
+def test_latch_bracket_resolution():
+    # 7 runs: both ends and 5 halvings of 0.97 to 1.03, in log(LET)
+    assert RESOLUTION == pytest.approx(1.00188, abs=1e-5)
+    assert strike.LATCH_BRACKET > strike.LATCH_AGREEMENT
+
+
+@pytest.mark.parametrize("ratio, inside", [(0.9799, False), (0.9811, True), (1.018, True), (1.0201, False)])
+def test_latch_ratio_just_past_each_limit(ratio, inside):
+    figures = search(FakeLatches({2: ratio, 4: 1.0, 10: 1.0}))
+    reported = figures["latch_threshold_ratio_n2"]
+    assert (1 - strike.LATCH_AGREEMENT <= reported <= 1 + strike.LATCH_AGREEMENT) == inside
+
+
+def test_latch_ratio_below_the_lower_limit_is_never_reported_above_it():
+    # the last bracket of 0.9799 is 0.97915 to 0.98099, so its high end alone would pass
+    figures = search(FakeLatches({2: 0.9799, 4: 1.0, 10: 1.0}))
+    assert figures["latch_threshold_n2"] / THRESHOLDS[2] == pytest.approx(0.98099, abs=2e-5)
+    assert figures["latch_threshold_ratio_n2"] == pytest.approx(0.97915, abs=2e-5)
+
+
+@pytest.mark.parametrize("ratios, reported", [
+    pytest.param({2: None, 4: None, 10: None}, strike.DEAF, id="never_set"),
+    pytest.param({2: 0.5, 4: 0.5, 10: 0.5}, strike.STUCK, id="always_set"),
+])
+def test_latch_search_that_never_sees_a_change_fails(ratios, reported):
+    bench = FakeLatches(ratios)
+    figures = search(bench)
+    assert len(bench.calls) == 2
+    for size in strike.SIZES:
+        ratio = figures[f"latch_threshold_ratio_n{size}"]
+        assert ratio == figures[f"latch_threshold_n{size}"] == reported
+        assert ratio not in (1 - strike.LATCH_BRACKET, 1 + strike.LATCH_BRACKET)
+        assert not 1 - strike.LATCH_AGREEMENT <= ratio <= 1 + strike.LATCH_AGREEMENT
+
+
+@pytest.mark.parametrize("ratio, reported", [(1.0299, 1.03), (0.9701, 0.97 * RESOLUTION)])
+def test_latch_bisection_at_a_bracket_end_fails(ratio, reported):
+    # the ends differ, but every halving answers alike
+    figures = search(FakeLatches({2: 1.0, 4: ratio, 10: 1.0}))
+    assert figures["latch_threshold_ratio_n4"] == pytest.approx(reported, rel=1e-9)
+    assert not 1 - strike.LATCH_AGREEMENT <= figures["latch_threshold_ratio_n4"] <= 1 + strike.LATCH_AGREEMENT
+
+
+def test_latch_set_at_the_low_end_but_not_the_high_end_fails():
+    class Backwards(FakeLatches):
+        def latch_strike(self, lets, name):
+            times, columns = super().latch_strike(lets, name)
+            if name == "latch_low_end":
+                columns["v(s10_q)"] = np.where(times > strike.LATCH_STRIKE_AT + 0.2e-9, 1.2, 0.0)
+            return times, columns
+    figures = search(Backwards({2: 1.0, 4: 1.0, 10: 1.01}))
+    assert figures["latch_threshold_ratio_n10"] == strike.STUCK
+
+
+@pytest.mark.parametrize("missing", [strike.STUCK, strike.DEAF])
+def test_slice_without_a_threshold_gets_no_latch_figure(missing):
+    thresholds = {**THRESHOLDS, 2: missing}
+    bench = FakeLatches({2: 1.0, 4: 1.01, 10: 1.01}, thresholds=thresholds, q_before={2: 1.2})
+    figures = search(bench, thresholds)
+    assert figures["latch_threshold_n2"] == figures["latch_threshold_ratio_n2"] == strike.DEAF
+    assert figures["latch_threshold_ratio_n4"] == pytest.approx(1.01, rel=0.002)
+    assert len(bench.calls) == 7
+
+
+@pytest.mark.parametrize("q_before, fails", [(0.119, False), (0.121, True)])
+def test_q_high_before_the_strike_fails(q_before, fails):
+    bench = FakeLatches({2: 1.0, 4: 1.0, 10: 1.0}, q_before={4: q_before})
+    if fails:
+        with pytest.raises(StrikeError, match="SLICE4 before the strike: Q is 0.121 V"):
+            search(bench)
+    else:
+        assert search(bench)["latch_q_before_v"] == pytest.approx(0.119)
+
+
+@pytest.mark.parametrize("q_before", [{2: 0.05, 10: 0.08}, {2: 0.08, 10: 0.05}])
+def test_latch_q_before_takes_the_greatest(q_before):
+    assert search(FakeLatches({2: 1.0, 4: 1.0, 10: 1.0}, q_before=q_before))["latch_q_before_v"] == 0.08
+
+
+@pytest.mark.parametrize("q_end, fails", [(0.119, False), (0.121, True), (0.599, True), (0.601, False)])
+def test_q_between_the_levels_at_the_end_fails(q_end, fails):
+    bench = FakeLatches({2: 1.0, 4: 1.0, 10: 1.0}, q_end={10: q_end})
+    if fails:
+        with pytest.raises(StrikeError, match="neither set nor clear"):
+            search(bench)
+    else:
+        figures = search(bench)
+        assert figures["latch_threshold_n10"] == (strike.STUCK if q_end > 0.6 else strike.DEAF)
+
+
+@pytest.mark.parametrize("out_end, fails", [(0.119, False), (0.121, True)])
+def test_out_still_high_at_the_end_fails(out_end, fails):
+    bench = FakeLatches({2: 1.0, 4: 1.0, 10: 1.0}, out_end={2: out_end})
+    if fails:
+        with pytest.raises(StrikeError, match="OUT is still 0.121 V"):
+            search(bench)
+    else:
+        search(bench)
+
+
+# quiet latch on a fake bench
+
+class FakeQuiet:
+    sizes = strike.SIZES
+
+    def __init__(self, q_peaks=None, q_before=None, stuck_y=None, q_during_clear=0.0, q_after_clear=0.0):
+        self.q_peaks = q_peaks or {}
+        self.q_before = q_before or {}
+        self.stuck_y = stuck_y
+        self.q_during_clear = q_during_clear
+        self.q_after_clear = q_after_clear
+        self.times = np.linspace(0, strike.QUIET_STOP, 4701)
+
+    def quiet_latch(self):
+        t = self.times
+        high = (t > strike.QUIET_RISE + 0.05e-9) & (t < strike.QUIET_FALL + 0.05e-9)
+        columns = {}
+        for size in self.sizes:
+            q = np.where(t < strike.CLEAR_FALL, self.q_during_clear, self.q_before.get(size, 0.001))
+            q = np.where((t > strike.CLEAR_FALL + strike.CLEAR_EDGE) & (t < strike.CLEAR_FALL + 0.1e-9),
+                         self.q_after_clear, q)
+            q = np.where((t > strike.QUIET_RISE + 0.1e-9) & (t < strike.QUIET_RISE + 0.2e-9),
+                         self.q_peaks.get(size, 0.003), q)
+            columns[f"v(s{size}_q)"] = q
+            columns[f"v(s{size}_out)"] = np.full(t.shape, 0.01)
+            for i in range(size):
+                y = np.where(high, 0.0, 1.2)
+                if self.stuck_y == (size, i):
+                    y = np.full(t.shape, 1.2)
+                columns[f"v(s{size}_y{i})"] = y
+        return t, columns
+
+
+@pytest.mark.parametrize("peaks", [{2: 0.05, 10: 0.09}, {2: 0.09, 10: 0.05}])
+def test_quiet_latch_takes_the_greatest(peaks):
+    figures = strike.quiet_latch(FakeQuiet(peaks), 1.2)
+    assert figures["quiet_latch_q_v"] == 0.09
+    assert figures["quiet_latch_q_n4_v"] == 0.003
+
+
+def test_quiet_latch_counts_from_the_first_input_edge():
+    # Q left high by the operating point, and the kick of CLR's falling edge, do not count
+    figures = strike.quiet_latch(FakeQuiet(q_during_clear=1.2, q_after_clear=0.05), 1.2)
+    assert figures["quiet_latch_q_v"] == 0.003
+    assert strike.quiet_latch(FakeQuiet({4: 0.5}, q_during_clear=1.2), 1.2)["quiet_latch_q_v"] == 0.5
+
+
+@pytest.mark.parametrize("q_before, fails", [(0.119, False), (0.121, True)])
+def test_quiet_latch_q_high_before_the_inputs_switch_fails(q_before, fails):
+    bench = FakeQuiet(q_before={10: q_before})
+    if fails:
+        with pytest.raises(StrikeError, match="SLICE10 before the inputs switch"):
+            strike.quiet_latch(bench, 1.2)
+    else:
+        assert strike.quiet_latch(bench, 1.2)["quiet_latch_q_v"] == pytest.approx(0.119)
+
+
+@pytest.mark.parametrize("stuck", [(2, 0), (10, 9)])
+def test_quiet_latch_inputs_that_do_not_switch_fail(stuck):
+    with pytest.raises(StrikeError, match=f"SLICE{stuck[0]}: Y{stuck[1]} .* did not switch"):
+        strike.quiet_latch(FakeQuiet(stuck_y=stuck), 1.2)
+
