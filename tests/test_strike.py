@@ -1250,6 +1250,18 @@ def test_out_still_high_at_the_end_fails(out_end, fails):
         search(bench)
 
 
+def test_latch_agreement_is_the_configured_rows():
+    import tomllib
+
+    config = tomllib.loads((Path(__file__).resolve().parent.parent / "signoff" / "mesa_bulk.toml").read_text())
+    rows = {row["name"]: row for row in config["spec"]}
+    for size in strike.SIZES:
+        row = rows[f"latch_threshold_ratio_n{size}"]
+        assert row["figure"] == f"strike.latch_threshold_ratio_n{size}"
+        assert (row["min"], row["max"]) == close((1 - strike.LATCH_AGREEMENT, 1 + strike.LATCH_AGREEMENT))
+    assert rows["quiet_latch_q"]["max"] == close(strike.CLEARED * 1.2)
+
+
 # quiet latch on a fake bench
 
 class FakeQuiet:
