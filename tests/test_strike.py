@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 from scipy.integrate import quad
 
-from mesa_bulk import hand, strike
+from mesa_bulk import hand, ngspice, strike
 from mesa_bulk.strike import StrikeError
 
 CASES = Path(__file__).resolve().parent / "cases" / "strike"
@@ -1324,3 +1324,55 @@ def test_quiet_latch_inputs_that_do_not_switch_fail(stuck):
     with pytest.raises(StrikeError, match=f"SLICE{stuck[0]}: Y{stuck[1]} .* did not switch"):
         strike.quiet_latch(FakeQuiet(stuck_y=stuck), 1.2)
 
+
+# one latch threshold against a second simulation written apart from the bench
+
+VALUES = Path(__file__).resolve().parent.parent / "build" / "signoff" / "mesa_bulk" / "spec" / "values.csv"
+
+
+def second_latch_deck(struck, let, root):
+    """One slice struck at let, with every slice chained, loaded and latched, as its own text."""
+    ports = []
+    lines = []
+    for monitored in strike.SIZES:
+        s = f"s{monitored}_"
+        ports += ["supply"] + [f"{s}y{i}" for i in range(monitored - 1)] + [f"{s}y{i}" for i in range(monitored)]
+        ports += [f"{s}bp", "bias", f"{s}sense", f"{s}out"]
+        island = json.loads((root / "build" / "gds" / f"SLICE{monitored}_PSBBICS_P.island.json").read_text())
+        lines += [f"Xinv{monitored} {s}y{monitored - 1} {s}end supply supply ground INV_MB",
+                  f"Xdiode{monitored} {s}bp ground ddnwpsub ab={island['area_um2']}p pb={island['perimeter_um']}u",
+                  f"Xff{monitored} {s}out clock clear {s}q supply ground ALARM_LATCH"]
+    lines.insert(0, f"Xslices {' '.join(ports)} supply ground SLICE_SET_P")
+    return (CASES / "second_latch.sp").read_text().format(
+        models=ngspice.model_lines("tt", 27), netlist=root / "build" / "extracted" / "SLICE_SET_P.spice",
+        inv_mb=root / "schematics" / "INV_MB.spice", latch=root / "build" / "extracted" / "ALARM_LATCH.spice",
+        slices="\n".join(lines), struck=f"s{struck}", peak=f"{let * 21.735e-15 / 90e-12:.6e}")
+
+
+def test_latch_threshold_against_a_second_simulation(tmp_path):
+    # SLICE2 at tt from signoff's own run of the strike bench, as make check leaves it before
+    # pytest. Its latch threshold lay 2 percent above its threshold there, so at 0.99 times it
+    # OUT passes VDD/2 and only the latch tells the two runs apart.
+    from concurrent.futures import ThreadPoolExecutor
+
+    tools_present()
+    root = Path(__file__).resolve().parent.parent
+    latch_let = hand.read_value(VALUES, "latch_threshold_n2", "tt")
+    assert 0.1 < latch_let < 100, f"no latch threshold for SLICE2 at tt: {latch_let}"
+    for name in ("SLICE_SET_P", "ALARM_LATCH"):
+        assert (root / "build" / "extracted" / f"{name}.spice").is_file(), f"make views extracts {name}"
+
+    def run(factor):
+        log = strike.run_ngspice(second_latch_deck(2, latch_let * factor, root), tmp_path / f"x{factor:g}", "second")
+        found = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", log, re.M))
+        return {name: float(found[name]) for name in ("q_before", "q_end", "out_peak", "out_end")}
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        below, above = pool.map(run, (0.99, 1.01))
+
+    # both start clear and end with OUT low; only the stronger strike leaves Q set
+    for found in (below, above):
+        assert found["q_before"] < 0.12 and found["out_end"] < 0.12
+    assert above["out_peak"] > 0.6
+    assert below["q_end"] < 0.12
+    assert above["q_end"] > 1.08
