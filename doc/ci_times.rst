@@ -7,6 +7,13 @@ part: 25 runs per corner, about 11 s each, for SLICE_SET_P at tt and ss. Each pl
 is judged on the shortest check that sees it, so the M4/M5 exchange needs one strike run per
 corner (row stretch_margin_let10) and the bulk strap only LVS of SLICE10.
 
+The latch threshold adds 7 runs of about 18 s to each corner of the strike bench, and the
+quiet-latch bench is one run of 19 s per corner. In ``signoff run signoff/mesa_bulk.toml
+--only spec -j 2`` on commit 448cce7 the strike bench took 410 s at tt and 412 s at ss side by
+side, within the 8 minutes budgeted for it, and the whole spec group took 502 s. Other jobs
+shared the machine during that run. The whole of ``.ci/run`` has not been timed again since
+the latch runs were added, and the tables below come from before them.
+
 .. list-table:: ``bash .ci/run`` on a clean clone of commit c49da7c under ``taskset -c 0,1`` (2 cores)
    :header-rows: 1
 

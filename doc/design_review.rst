@@ -112,9 +112,11 @@ First review
      - latch check meaningless
      - The strike bench loads OUT with ALARM_LATCH and finds the least LET that sets Q,
        which must lie within 2 percent of threshold_let_N
-     - not built yet: the latch threshold row, added with the latch. A trial of the search on
-       the schematic latch led to 0.84 um SET pull-downs and slave feedback (see the cell notes,
-       ALARM_LATCH)
+     - the strike bench's rows latch_threshold_ratio_n2, _n4 and _n10 (0.98 to 1.02), so far
+       only with the schematic latch in place of the extracted one: 1.0204, 1.0166 and 1.0090 at
+       tt, 1.0185, 1.0147 and 1.0109 at ss, so SLICE2 misses at tt (``signoff/pending``). A
+       trial of the search on the schematic latch led to 0.84 um SET pull-downs and slave
+       feedback (see the cell notes, ALARM_LATCH)
    * - 11
      - The platform grid has only followpins and top-metal stripes, and the halo cuts the
        rows around a macro, so nothing reaches the slice's rails
@@ -161,8 +163,9 @@ row on ``signoff/pending`` whose reason states the rule that the part must meet.
        Q must stay low
      - the quiet-switching bench of every slice and of SLICE_SET_P at tt and ss (rows
        sliceN_quiet_out). With the paper's sizing OUT peaks at 1.7 mV and SENSE at 18 mV
-       on SLICE10 at tt, so the case does not fail as built. Q of the latch is on
-       ``signoff/pending`` (``strike:quiet_latch``) until the latch exists
+       on SLICE10 at tt, so the case does not fail as built. With an ALARM_LATCH on every OUT
+       (row quiet_latch_q), Q peaks at 15.8 uV at tt and 14.0 uV at ss, so far only with the
+       schematic latch in place of the extracted one
    * - R2
      - The flow buffers top-level inputs, and a kit buffer drives the 0.8 V VG bias to
        1.2 V. M3 then sinks about twice its current and the threshold rises, while DRC and
@@ -238,6 +241,25 @@ of that review. Its later findings come with the parts that they concern.
      - ``make`` installs with pip's build isolation, and .ci/run runs exactly ``make`` and
        ``make check`` with an empty HOME after checking the tools
      - ``bash .ci/run`` on a clean clone, with the times in ``doc/ci_times.rst``
+   * - 18
+     - With three extracted latches in every strike run, and the M4/M5 fault judged on the
+       whole bench, the strike bench and the faults grow to at least 22 minutes on 2 cores,
+       and CI heads past 45 minutes
+     - CI budget
+     - The latches join only a 7-run bracket of 3 percent around each threshold, after the
+       25 runs of the main search, and the M4/M5 fault has its own one-run row
+     - the strike bench's run counts and times in ``doc/strike_results.rst`` (32 runs per
+       corner, 410 s at tt and 412 s at ss side by side). The whole CI has not been timed
+       again with the latch runs
+   * - 19
+     - With CLK and CLR held low, ngspice's operating point can start ALARM_LATCH with Q
+       high, so the latch threshold prints 0 and the quiet bench reports Q high by accident
+     - latch rows pass or fail at random
+     - Every latch run clears first (CLR high and one CLK pulse), then holds CLK and CLR low,
+       and fails if Q is above VDD/10 just before the strike or the first input edge
+     - ``tests/test_strike.py`` (Q at 0.119 and 0.121 V before the strike and before the
+       inputs switch). At ss the operating point started every latch with Q high, and the
+       clear brought it low by 0.33 ns
 
 Audit of the measurement code
 -----------------------------

@@ -22,7 +22,8 @@ island's drawn area and perimeter, because Magic's extraction leaves that juncti
 The largest time step is 1 ps and the run ends at 6 ns.
 
 One run strikes all three slices, each at its own LET, so a search step costs one run for
-all three. A corner takes 25 single-threaded ngspice runs of about 11 s each:
+all three. A corner takes 25 single-threaded ngspice runs of about 11 s each, and then 7
+runs of about 18 s with a latch on every OUT:
 
 .. list-table::
    :header-rows: 1
@@ -42,6 +43,8 @@ all three. A corner takes 25 single-threaded ngspice runs of about 11 s each:
        threshold, where OUT must pass VDD/2
    * - 3
      - each slice at 1.01, 1.03 and 1.1 times its threshold, for the margin just above it
+   * - 7
+     - the latch threshold, with an ALARM_LATCH on every OUT (see below)
 
 A second bench, ``strike_let10`` (``python -m mesa_bulk.strike --let 10``), is one run with
 every slice at LET 10. It gives the stretch margin at VDD/2 of each slice on its own, so that
@@ -303,6 +306,102 @@ not catch it there. The whole strike bench on the same patched copy (``signoff s
 strike``) gives a locked stretch_margin of -286 ps at tt and -391 ps at ss, just above the
 thresholds, so the locked row fails at both corners. That longer run is not part of CI.
 
+Latch threshold
+---------------
+
+At threshold OUT only just reaches VDD/2, so whether a strike is counted is decided by the
+ALARM_LATCH that OUT sets. Once the main search has found the thresholds, the strike bench
+puts a latch on every OUT (SET is OUT, and the three latches share CLK and CLR) and finds, for
+each slice, the least LET that leaves Q set. The 25 runs of the main search carry no latch.
+
+Every latch run starts with a clear. CLR is high from the start, CLK is high from 0.1 to
+0.4 ns, CLR falls at 0.5 ns, and the strike comes at 0.7 ns with CLK and CLR low. The run
+fails if a Q that it judges is above VDD/10 at the strike. The clear matters: at ss the
+operating point started every latch with Q high, and the clear brought Q below VDD/2 by
+0.33 ns (at tt it started low). A latch counts as set when Q is above VDD/2 at the end of
+the run, 3 ns after the strike. The run fails when Q ends between VDD/10 and VDD/2, or when
+OUT is not back below VDD/10 by then.
+
+Each slice is bisected between 0.97 and 1.03 times its threshold_let_N, both ends first and
+then five halvings in log(LET), so the three slices take 7 runs and each bracket closes to
+0.19 percent. The latch threshold is the least tested LET that set Q. Its ratio to
+threshold_let_N must lie between 0.98 and 1.02 (rows latch_threshold_ratio_n2, _n4 and
+_n10). Where 0.98 falls inside the last bracket, the ratio is taken at the bracket's low end,
+so that a ratio the search cannot place on one side of the limit fails. A latch that is set
+already at 0.97 times the threshold prints 0, and one that is still clear at 1.03 times
+prints 1000, as does a slice whose own threshold is 0 or 1000.
+
+The latch had no layout when these figures were taken, so they come from its schematic: the
+ALARM_LATCH subcircuit of the schematic was copied to ``build/extracted/ALARM_LATCH.spice``,
+where ``signoff extract`` will write the extracted netlist, and SLICE_SET_P was extracted as
+usual. The run was ``signoff run signoff/mesa_bulk.toml --only spec -j 2`` on commit 448cce7.
+The figures must be taken again on the extracted latch.
+
+.. list-table:: Least LET (MeV cm2/mg) that sets ALARM_LATCH, schematic latch
+   :header-rows: 1
+
+   * - Slice
+     - threshold tt
+     - latch tt
+     - ratio tt
+     - threshold ss
+     - latch ss
+     - ratio ss
+   * - SLICE2
+     - 0.961
+     - 0.981
+     - 1.0204
+     - 0.896
+     - 0.912
+     - 1.0185
+   * - SLICE4
+     - 1.111
+     - 1.130
+     - 1.0166
+     - 1.046
+     - 1.061
+     - 1.0147
+   * - SLICE10
+     - 1.563
+     - 1.577
+     - 1.0090
+     - 1.491
+     - 1.507
+     - 1.0109
+
+SLICE2 misses the row at tt by 0.0004. Its last bracket lies between 1.0185 and 1.0204 times
+its threshold, so the true ratio may still be just inside the limit, which the row cannot
+tell. The miss is listed on ``signoff/pending``.
+
+In this run the strike bench took 410 s at tt and 412 s at ss, with both corners side by side
+on two ngspice processes. The latch runs were 127 s and 129 s of that.
+
+Quiet latch
+-----------
+
+The ``strike_quiet_latch`` bench (``python -m mesa_bulk.strike --quiet-latch``) clears the
+latches in the same way and then switches all 16 monitored inputs of SLICE_SET_P together,
+up at 0.7 ns and down at 2.7 ns with 10 ps edges. As in the quiet-switching benches, the
+monitored outputs are unloaded and BP has no well diode, which leaves BP at its lightest. The
+run fails unless every monitored output has switched both ways. Q is taken from the first
+input edge on and must stay below 0.12 V (row quiet_latch_q). The same run as above, with
+the same schematic latch, gave:
+
+.. list-table:: Highest Q and OUT while every monitored input switches
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - Q (quiet_latch_q_v)
+     - 15.8 uV
+     - 14.0 uV
+   * - OUT (quiet_latch_out_v)
+     - 0.80 mV
+     - 0.79 mV
+
+The run takes 19 s per corner.
+
 Second measurements
 -------------------
 
@@ -329,6 +428,11 @@ Second measurements
    * - threshold
      - one run at each threshold divided by 1.02 and one at each threshold
      - every slice stays below VDD/2 in the first and passes it in the second
+   * - latch threshold of SLICE2 at tt (schematic latch)
+     - one run at 0.99 and one at 1.01 times it, from a deck written apart from the bench
+       (``tests/test_strike.py``), with SLICE2 struck alone at 1 ns after its own clear
+     - Q stays at 0 V in the first, although OUT peaks at 0.62 V, and is set to 1.2 V in the
+       second
    * - threshold of SLICE10
      - first-order hand value: the charge that pulls BP down far enough for M1 to carry
        the trip current

@@ -66,7 +66,7 @@ which puts the island's area and perimeter, the schematic, the Verilog model and
 
 ## Strike bench
 
-`signoff run` runs the strike bench (`python -m mesa_bulk.strike`) on the netlist of SLICE_SET_P that `signoff extract` writes, at tt and ss. Each run strikes all three slices at once, each at its own LET, with the paper's double-exponential current from BP into the first inverter's output. A second bench (`python -m mesa_bulk.strike --let 10`) takes the stretch margin of every slice from a single run at LET 10, which is the run that the planted M4/M5 exchange is judged on. The results are in `doc/strike_results.rst`.
+`signoff run` runs the strike bench (`python -m mesa_bulk.strike`) on the netlist of SLICE_SET_P that `signoff extract` writes, at tt and ss. Each run strikes all three slices at once, each at its own LET, with the paper's double-exponential current from BP into the first inverter's output. A second bench (`python -m mesa_bulk.strike --let 10`) takes the stretch margin of every slice from a single run at LET 10, which is the run that the planted M4/M5 exchange is judged on. After its own thresholds, the strike bench puts an ALARM_LATCH on every OUT and finds the least LET that sets Q, in 7 more runs per corner. It reads the latch from `build/extracted/ALARM_LATCH.spice`, which `signoff extract` writes once the latch has a layout (or from `--latch FILE`), and fails when that file is missing or garbled. A third bench (`python -m mesa_bulk.strike --quiet-latch`) switches every monitored input at once with the latches attached, and Q must stay low. The results are in `doc/strike_results.rst`.
 
 ## Views
 
