@@ -118,16 +118,22 @@ high clears Q unless SET is high. It has 28 transistors (``schematics/ALARM_LATC
    * - next state D = !(TB | CLR)
      - NOR2, 0.84 um PMOS in series, 0.42 um NMOS
    * - master: transmission gate open while CLK is low, MB = !(M | SET), clocked feedback
-     - 0.42 um gate and feedback, NOR2 as above with a 0.84 um SET pull-down
+     - 0.42 um gate and feedback, NOR2 with 0.3 um SET devices
    * - slave: transmission gate open while CLK is high, TB = !(T | SET), clocked feedback
-     - as the master, with 0.84 um feedback PMOS
+     - 0.42 um gate, 0.84 um feedback PMOS, NOR2 with a 0.42 um SET PMOS and a 0.84 um SET
+       pull-down
    * - output Q = !TB
      - 1.12 um PMOS, 0.74 um NMOS (the sizes of sg13g2_inv_1)
 
 SET forces MB and TB low at once, so Q rises two gates after SET whatever CLK does, and the
-slave's feedback then holds T high after SET falls. With 0.42 um SET pull-downs and feedback,
-SLICE2's OUT had to be 2.2 percent above its threshold LET before the latch held it, so both
-are 0.84 um.
+slave's feedback then holds T high after SET falls. SET is a slice's OUT, and the latch's gates
+load it. With 0.84 um SET devices in both NORs, SLICE2's extracted latch needed 2.2 percent more
+LET than SLICE2 itself needed to bring OUT to VDD/2 (``signoff run --only spec`` after commit
+3358046). The master's SET devices are therefore at the least width and the slave's SET PMOS
+at 0.42 um, while the slave's SET pull-down and feedback PMOS keep 0.84 um so that the short
+OUT pulse just above threshold still turns the slave over. A SET pulse of 0.1 ns while CLK is
+high is lost by both sizings and one of 0.3 ns is kept (ss, the old sizes on the schematic and
+the new ones extracted), and the Liberty view gives SET's least pulse width.
 
 The layout is a row cell of 26 sites (12.48 x 3.78 um, 47.2 um2), against 27 sites and 49.0 um2
 for sg13g2_dfrbpq_1. Every transistor sits on a gate line of one pitch (0.78 um), with the

@@ -43,13 +43,15 @@ LATCH_AGREEMENT = 0.02     # the latch threshold lies within this share of thres
 LATCH_STEPS = 5
 CLEARED = 0.1              # share of VDD that Q may hold before the strike
 CLEAR_EDGE = 30e-12
-CLOCK_RISE, CLOCK_FALL, CLEAR_FALL = 0.1e-9, 0.4e-9, 0.5e-9
-LATCH_STRIKE_AT = 0.7e-9
+# The clearing CLK pulse is 1 ns high. The extracted latch at ss needs more than the 0.3 ns
+# that was tried first to pull TB up through its PMOS stack.
+CLOCK_RISE, CLOCK_FALL, CLEAR_FALL = 0.1e-9, 1.1e-9, 1.2e-9
+LATCH_STRIKE_AT = 1.5e-9
 
 # Near threshold OUT is back below VDD/10 within about 1.6 ns of the strike at ss, so the latch
 # runs end 3 ns after it. A run whose OUT is still high at the end fails.
 LATCH_STOP = LATCH_STRIKE_AT + 3e-9
-QUIET_RISE, QUIET_FALL, QUIET_STOP = 0.7e-9, 2.7e-9, 4.7e-9
+QUIET_RISE, QUIET_FALL, QUIET_STOP = 1.5e-9, 3.5e-9, 5.5e-9
 QUIET_EDGE = 10e-12
 
 

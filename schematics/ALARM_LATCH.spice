@@ -10,7 +10,7 @@ XMND1 D TB VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
 XMND2 D CLR VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
 * master, open while CLK is low
 * SET is a slice's OUT, so its gates are kept small: the master's SET pair at 0.3 um and the
-* slave's PMOS stack at 0.42 um. The slave's SET pull-down and its feedback PMOS stay at 0.84 um
+* slave's SET PMOS at 0.42 um. The slave's SET pull-down and its feedback PMOS stay at 0.84 um
 * so that TB falls and T rises within the short OUT pulse of a strike just above threshold.
 XMT1N M C D VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
 XMT1P M CLK D VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
@@ -26,7 +26,7 @@ XMNF1 NF2 MB VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
 XMT2N T CLK M VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
 XMT2P T C M VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
 XMPS1 NS SET VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
-XMPS2 TB T NS VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
+XMPS2 TB T NS VDD sg13_lv_pmos w=0.84u l=0.13u ng=1
 XMNS1 TB T VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
 XMNS2 TB SET VSS VSS sg13_lv_nmos w=0.84u l=0.13u ng=1
 XMPG1 NG1 TB VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1
