@@ -128,8 +128,8 @@ high clears Q unless SET is high. It has 28 transistors (``schematics/ALARM_LATC
 SET forces MB and TB low at once, so Q rises two gates after SET whatever CLK does, and the
 slave's feedback then holds T high after SET falls. SET is a slice's OUT, and the latch's gates
 load it. With 0.84 um SET devices in both NORs, SLICE2's extracted latch needed 2.2 percent more
-LET than SLICE2 itself needed to bring OUT to VDD/2 (``signoff run --only spec`` after commit
-3358046). The master's SET devices are therefore at the least width and the slave's SET PMOS
+LET than SLICE2 itself needed to bring OUT to VDD/2 (``signoff run --only spec`` on commit
+3f2d456). The master's SET devices are therefore at the least width and the slave's SET PMOS
 at 0.42 um, while the slave's SET pull-down and feedback PMOS keep 0.84 um so that the short
 OUT pulse just above threshold still turns the slave over. A SET pulse of 0.1 ns while CLK is
 high is lost by both sizings and one of 0.3 ns is kept (ss, the old sizes on the schematic and

@@ -112,11 +112,10 @@ First review
      - latch check meaningless
      - The strike bench loads OUT with ALARM_LATCH and finds the least LET that sets Q,
        which must lie within 2 percent of threshold_let_N
-     - the strike bench's rows latch_threshold_ratio_n2, _n4 and _n10 (0.98 to 1.02), so far
-       only with the schematic latch in place of the extracted one: 1.0204, 1.0166 and 1.0090 at
-       tt, 1.0185, 1.0147 and 1.0109 at ss, so SLICE2 misses at tt (``signoff/pending``). A
-       trial of the search on the schematic latch led to 0.84 um SET pull-downs and slave
-       feedback (see the cell notes, ALARM_LATCH)
+     - the strike bench's rows latch_threshold_ratio_n2, _n4 and _n10 (0.98 to 1.02) on the
+       extracted latch: 1.0185, 1.0147 and 1.0090 at tt and ss (``doc/strike_results.rst``).
+       With 0.84 um SET devices SLICE2 gave 1.0223, because the latch loads OUT, so the SET
+       gates were made smaller (see the cell notes, ALARM_LATCH)
    * - 11
      - The platform grid has only followpins and top-metal stripes, and the halo cuts the
        rows around a macro, so nothing reaches the slice's rails
@@ -164,8 +163,7 @@ row on ``signoff/pending`` whose reason states the rule that the part must meet.
      - the quiet-switching bench of every slice and of SLICE_SET_P at tt and ss (rows
        sliceN_quiet_out). With the paper's sizing OUT peaks at 1.7 mV and SENSE at 18 mV
        on SLICE10 at tt, so the case does not fail as built. With an ALARM_LATCH on every OUT
-       (row quiet_latch_q), Q peaks at 15.8 uV at tt and 14.0 uV at ss, so far only with the
-       schematic latch in place of the extracted one
+       (row quiet_latch_q), Q peaks at 11.7 uV at tt and 10.3 uV at ss on the extracted latch
    * - R2
      - The flow buffers top-level inputs, and a kit buffer drives the 0.8 V VG bias to
        1.2 V. M3 then sinks about twice its current and the threshold rises, while DRC and
@@ -249,8 +247,7 @@ of that review. Its later findings come with the parts that they concern.
      - The latches join only a 7-run bracket of 3 percent around each threshold, after the
        25 runs of the main search, and the M4/M5 fault has its own one-run row
      - the strike bench's run counts and times in ``doc/strike_results.rst`` (32 runs per
-       corner, 410 s at tt and 412 s at ss side by side). The whole CI has not been timed
-       again with the latch runs
+       corner), and the whole CI on 2 cores in ``doc/ci_times.rst``
    * - 19
      - With CLK and CLR held low, ngspice's operating point can start ALARM_LATCH with Q
        high, so the latch threshold prints 0 and the quiet bench reports Q high by accident
@@ -258,8 +255,9 @@ of that review. Its later findings come with the parts that they concern.
      - Every latch run clears first (CLR high and one CLK pulse), then holds CLK and CLR low,
        and fails if Q is above VDD/10 just before the strike or the first input edge
      - ``tests/test_strike.py`` (Q at 0.119 and 0.121 V before the strike and before the
-       inputs switch). At ss the operating point started every latch with Q high, and the
-       clear brought it low by 0.33 ns
+       inputs switch), and the latch rows at tt and ss. At ss the operating point starts the
+       latch with Q high. A clearing CLK pulse of 0.3 ns left the extracted latch, with a
+       weaker slave SET NOR, at 0.98 V and the run failed, so the pulse is now 1 ns
 
 Audit of the measurement code
 -----------------------------

@@ -315,12 +315,13 @@ puts a latch on every OUT (SET is OUT, and the three latches share CLK and CLR) 
 each slice, the least LET that leaves Q set. The 25 runs of the main search carry no latch.
 
 Every latch run starts with a clear. CLR is high from the start, CLK is high from 0.1 to
-0.4 ns, CLR falls at 0.5 ns, and the strike comes at 0.7 ns with CLK and CLR low. The run
+1.1 ns, CLR falls at 1.2 ns, and the strike comes at 1.5 ns with CLK and CLR low. The run
 fails if a Q that it judges is above VDD/10 at the strike. The clear matters: at ss the
-operating point started every latch with Q high, and the clear brought Q below VDD/2 by
-0.33 ns (at tt it started low). A latch counts as set when Q is above VDD/2 at the end of
-the run, 3 ns after the strike. The run fails when Q ends between VDD/10 and VDD/2, or when
-OUT is not back below VDD/10 by then.
+operating point starts the latch with Q high. With a CLK pulse of 0.3 ns the extracted latch
+at ss, with both PMOS of its slave SET NOR at 0.42 um, still held Q at 0.98 V when the strike
+came, and the run failed (the same spec run on commit d694d8f). A latch counts as set when Q is above VDD/2 at the end of the run, 3 ns
+after the strike. The run fails when Q ends between VDD/10 and VDD/2, or when OUT is not
+back below VDD/10 by then.
 
 Each slice is bisected between 0.97 and 1.03 times its threshold_let_N, both ends first and
 then five halvings in log(LET), so the three slices take 7 runs and each bracket closes to
@@ -329,15 +330,13 @@ threshold_let_N must lie between 0.98 and 1.02 (rows latch_threshold_ratio_n2, _
 _n10). Where 0.98 falls inside the last bracket, the ratio is taken at the bracket's low end,
 so that a ratio the search cannot place on one side of the limit fails. A latch that is set
 already at 0.97 times the threshold prints 0, and one that is still clear at 1.03 times
-prints 1000, as does a slice whose own threshold is 0 or 1000.
+prints 1000, as does a slice whose own threshold is 0 or 1000. Because the bracket is a
+fixed grid in log(LET), the ratios fall on the same grid points at both corners.
 
-The latch had no layout when these figures were taken, so they come from its schematic: the
-ALARM_LATCH subcircuit of the schematic was copied to ``build/extracted/ALARM_LATCH.spice``,
-where ``signoff extract`` will write the extracted netlist, and SLICE_SET_P was extracted as
-usual. The run was ``signoff run signoff/mesa_bulk.toml --only spec -j 2`` on commit 448cce7.
-The figures must be taken again on the extracted latch.
+The figures below are from ``signoff run signoff/mesa_bulk.toml --only spec -j 3`` on commit
+2976057, with the extracted latch.
 
-.. list-table:: Least LET (MeV cm2/mg) that sets ALARM_LATCH, schematic latch
+.. list-table:: Least LET (MeV cm2/mg) that sets ALARM_LATCH, extracted latch
    :header-rows: 1
 
    * - Slice
@@ -349,15 +348,15 @@ The figures must be taken again on the extracted latch.
      - ratio ss
    * - SLICE2
      - 0.961
-     - 0.981
-     - 1.0204
+     - 0.979
+     - 1.0185
      - 0.896
      - 0.912
      - 1.0185
    * - SLICE4
      - 1.111
-     - 1.130
-     - 1.0166
+     - 1.128
+     - 1.0147
      - 1.046
      - 1.061
      - 1.0147
@@ -366,26 +365,30 @@ The figures must be taken again on the extracted latch.
      - 1.577
      - 1.0090
      - 1.491
-     - 1.507
-     - 1.0109
+     - 1.504
+     - 1.0090
 
-SLICE2 misses the row at tt by 0.0004. Its last bracket lies between 1.0185 and 1.0204 times
-its threshold, so the true ratio may still be just inside the limit, which the row cannot
-tell. The miss is listed on ``signoff/pending``.
+The latch loads OUT, so SLICE2, whose OUT pulse is the weakest near threshold, sets the
+sizes. With 0.84 um SET devices in both of the latch's NORs, SLICE2's ratio was 1.0223 at
+both corners (the same spec run on commit 3f2d456), over the limit. Trials outside CI bisected
+SLICE2's latch threshold at tt in seven runs of the second-simulation deck below, on schematic
+variants of the latch. It fell from 0.979 to 0.974 when the master's SET devices went to the
+least width and the slave's SET PMOS to 0.42 um, and by less than 0.1 percent more for any
+further change tried (wider SET pull-downs, a smaller output inverter, weaker feedback NMOS,
+a wider feedback PMOS).
 
-In this run the strike bench took 410 s at tt and 412 s at ss, with both corners side by side
-on two ngspice processes. The latch runs were 127 s and 129 s of that.
+In this run the strike bench took about 6.5 minutes a corner, both corners side by side with
+other work on the machine. Each latch run takes about 20 s.
 
 Quiet latch
 -----------
 
 The ``strike_quiet_latch`` bench (``python -m mesa_bulk.strike --quiet-latch``) clears the
 latches in the same way and then switches all 16 monitored inputs of SLICE_SET_P together,
-up at 0.7 ns and down at 2.7 ns with 10 ps edges. As in the quiet-switching benches, the
+up at 1.5 ns and down at 3.5 ns with 10 ps edges. As in the quiet-switching benches, the
 monitored outputs are unloaded and BP has no well diode, which leaves BP at its lightest. The
 run fails unless every monitored output has switched both ways. Q is taken from the first
-input edge on and must stay below 0.12 V (row quiet_latch_q). The same run as above, with
-the same schematic latch, gave:
+input edge on and must stay below 0.12 V (row quiet_latch_q). The same run as above gave:
 
 .. list-table:: Highest Q and OUT while every monitored input switches
    :header-rows: 1
@@ -394,11 +397,11 @@ the same schematic latch, gave:
      - tt
      - ss
    * - Q (quiet_latch_q_v)
-     - 15.8 uV
-     - 14.0 uV
+     - 11.7 uV
+     - 10.3 uV
    * - OUT (quiet_latch_out_v)
-     - 0.80 mV
-     - 0.79 mV
+     - 0.95 mV
+     - 0.93 mV
 
 The run takes 19 s per corner.
 
@@ -428,11 +431,10 @@ Second measurements
    * - threshold
      - one run at each threshold divided by 1.02 and one at each threshold
      - every slice stays below VDD/2 in the first and passes it in the second
-   * - latch threshold of SLICE2 at tt (schematic latch)
+   * - latch threshold of SLICE2 at tt
      - one run at 0.99 and one at 1.01 times it, from a deck written apart from the bench
-       (``tests/test_strike.py``), with SLICE2 struck alone at 1 ns after its own clear
-     - Q stays at 0 V in the first, although OUT peaks at 0.62 V, and is set to 1.2 V in the
-       second
+       (``tests/test_strike.py``), with SLICE2 struck alone at 2 ns after its own clear
+     - Q stays at 0 V in the first and is set to 1.2 V in the second (``make check``)
    * - threshold of SLICE10
      - first-order hand value: the charge that pulls BP down far enough for M1 to carry
        the trip current
