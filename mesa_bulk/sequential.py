@@ -32,7 +32,7 @@ COARSE_STEP_NS = 0.05
 # A Q that must clear in time comes late near the limit, and at 50 ps steps setup, hold and
 # recovery came out up to 80 ps off those at 5 ps. At 10 ps every point lay within one bisection step.
 PUSH_OUT_STEP_NS = 0.01
-SETTLE_S = 1e-3                # leakage is read this long after the last edge
+SETTLE_S = 1e-2                # leakage is read this long after the last edge
 SETTLED = 0.01                 # share by which leakage may still move over the last half of that
 
 
@@ -437,7 +437,7 @@ def static(netlist, corner, folder):
     lines += [f"Vsup_c vdd_c 0 {corner.vdd:g}", f"X_c {nets['SET']} {nets['CLK']} {nets['CLR']} q_c vdd_c 0 {NAME}"]
     saved += ["v(q_c)"] + [f"i(v{nets[pin]})" for pin in INPUTS]
     # The inner nodes of the transistor stacks float once their gates are off and settle through
-    # leakage for hundreds of microseconds, so a second, long transient gives the leakage.
+    # leakage over milliseconds, so a second, long transient gives the leakage.
     lines += [".control", "tran 1e-11 16e-9 0 1e-11", f"write run.raw {' '.join(saved)}",
               f"tran 1e-11 {SETTLE_S:g} 0 {SETTLE_S / 20:g}", f"write settled.raw {' '.join(saved)}",
               ".endc", ".end"]
