@@ -410,7 +410,7 @@ def test_clock_to_q_against_ngspice_meas(latch_netlist, tmp_path):
     assert ours["delay"][0] == pytest.approx(second["clock_to_q"] * 1e9, rel=0.01)
     assert ours["transition"][0] == pytest.approx(second["q_fall_slew"] * 1e9, rel=0.02)
     # The latch's internal energy is not simulated again by signoff. Q falls, so no load is charged,
-    # and the rest power over the window is below 0.1 percent of it. SET to Q takes more than twice as much.
+    # and the rest power over the window is below 0.1 percent of it. SET to Q takes 1.8 times as much.
     assert ours["energy"][0] == pytest.approx(-second["supply_charge"] * 1.2 * 1e12, rel=0.03)
 
 
