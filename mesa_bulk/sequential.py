@@ -30,8 +30,9 @@ OFFSETS_NS = (-1.5, 1.5)       # search range of setup, hold, recovery and remov
 WIDTH_MARGIN_NS = 2.0          # a pulse this much longer than its ramp must pass
 COARSE_STEP_NS = 0.05
 # A Q that must clear in time comes late near the limit, and at 50 ps steps setup, hold and
-# recovery came out up to 80 ps off those at 5 ps. At 10 ps every point lay within one bisection step.
-PUSH_OUT_STEP_NS = 0.01
+# recovery came out up to 80 ps off those at 5 ps. At 10 ps every point lay within one bisection
+# step of 5 ps, and at 20 ps within two steps of 10 ps, at a third less CPU time.
+PUSH_OUT_STEP_NS = 0.02
 SETTLE_S = 1e-2                # leakage is read this long after the last edge
 SETTLED = 0.01                 # share by which leakage may still move over the last half of that
 
