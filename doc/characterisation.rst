@@ -91,6 +91,134 @@ characteriser fails if any delay or transition leaves the table by more than 3 p
 costs one run per corner instead of 14 per arc, and the full tables of SLICE10 alone took
 more than four minutes of CPU per corner.
 
+ALARM_LATCH
+-----------
+
+The latch is characterised by ``mesa_bulk/sequential.py`` on the same pool of runs as the
+other cells. Every run starts from a known state: CLR high and one CLK pulse clear Q, a SET
+pulse sets it where the test needs Q high, and CLR then goes to the level that the test needs.
+A run holds many latches, one per table point or load, each driven by its own sources.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Liberty group
+     - How it is found
+   * - CLK to Q, ``rising_edge``, Q falling
+     - 7 x 7 table, one run per input slew with the seven loads, on the same step grid as the
+       other cells
+   * - SET to Q, ``preset``, Q rising
+     - the same, from each of the four states of CLK and CLR, and the slowest counts at every
+       point (28 latches per run)
+   * - CLR ``setup_rising`` and ``hold_rising``, rise and fall
+     - 4 x 4 constraint table on the kit's index, one search per kind
+   * - SET ``recovery_rising`` and ``removal_rising``, fall
+     - the same
+   * - CLK and SET ``min_pulse_width``
+     - one value per slew of the constraint index; SET's is the widest over the four states of
+       CLK and CLR
+   * - leakage
+     - the twelve states that the latch can hold, and the mean of them as
+       ``cell_leakage_power``
+   * - pin capacitance
+     - charge over swing of each input, with Q high and CLR low, so that nothing switches
+
+An arc's input ramp starts 5.5 ns into the run, once Q has settled at 300 fF, and the run goes
+on 8 ns past the ramp. The characteriser fails if Q is more than 2 percent of VDD off its rail
+at either end of that window. Internal energy is taken as for the other cells.
+
+Constraints
+~~~~~~~~~~~
+
+Each of the six constraint kinds moves one edge of CLR or SET against the rising clock edge.
+Three of them change Q, and a point passes when Q reaches ground within 1.1 times the
+clock-to-Q of the relaxed point. In the other three Q must stay high, and a point passes while
+Q stays within 10 percent of VDD for 2.5 ns after the last edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kind
+     - Edge
+     - Q
+   * - setup, rise
+     - CLR rises before the clock
+     - falls (push-out)
+   * - setup, fall
+     - CLR falls before the clock
+     - stays high
+   * - hold, rise
+     - CLR rises after the clock
+     - stays high
+   * - hold, fall
+     - CLR falls after the clock
+     - falls (push-out)
+   * - recovery
+     - SET falls before the clock, CLR high
+     - falls (push-out)
+   * - removal
+     - SET falls after the clock, CLR high
+     - stays high
+
+A search bisects the offset of every point of the 4 x 4 table at once, between -1.5 and 1.5 ns,
+in nine halvings (5.9 ps). Its first run holds both ends of every point. The low end must fail
+and the high end must pass, or the search stops with an error, so that a search that never sees
+a failure cannot report its own limit. The high end is also the relaxed point whose clock-to-Q
+the push-out is measured against. The table then holds the least offset that passed.
+
+A Q that must clear in time comes late near the limit, and there the result depends on the
+time step. We ran the three push-out kinds on the schematic latch at tt, before the layout was
+drawn, at several largest steps. At the 50 ps of the other runs their tables came out up to
+82 ps away from runs at 5 ps, at the points with slow CLR or SET ramps. At 10 ps every point
+lay within one bisection step of the 5 ps tables, so the push-out searches run at 10 ps. The
+kinds in which Q stays high, and the pulse widths, lay within one step of 10 ps runs at 50 ps,
+and keep it.
+
+Leakage
+~~~~~~~
+
+The inner nodes of the transistor stacks float once their gates are off, and they settle
+through leakage over milliseconds. On the schematic latch at tt, a supply current taken 12 ns
+after the state was set read 4 to 36 times the settled value in the two states that signoff's
+arcs check compared. The leakage run therefore goes on to 10 ms, and the characteriser fails
+if any state's power still moves by more than 1 percent over the second half of it. On the
+extracted latch at ss a 1 ms run still moved 1.3 percent, and 10 ms gave the values of a
+100 ms run.
+
+Runs and time
+~~~~~~~~~~~~~
+
+.. list-table:: Runs of the latch at each corner
+   :header-rows: 1
+
+   * - Group
+     - Runs
+     - Latches per run
+   * - CLK to Q
+     - 7
+     - 7
+   * - SET to Q
+     - 7
+     - 28
+   * - each of the six constraint kinds
+     - 10
+     - 32 in the run of both ends, then 16
+   * - CLK pulse widths, high and low
+     - 10 each
+     - 8, then 4
+   * - SET pulse width
+     - 10
+     - 32, then 16
+   * - leakage and pin charge
+     - 1
+     - 13
+
+That is 105 runs per corner. We timed the latch alone on the extracted netlist with ``time``, three ngspice runs at once, on
+commit 3b5db66 on an 8-core machine shared with other work. It took 1484 s of CPU at tt (520 s
+of wall time) and 1610 s at ss (593 s). The three push-out searches at 10 ps take about half of
+it and SET to Q from four side states a sixth. On 2 cores the latch therefore adds about
+26 minutes to the characterisation in CI, against about 4 minutes for all the other cells.
+
 Sign-off
 --------
 
@@ -103,24 +231,33 @@ With a ``lib`` on each corner, signoff's checks judge these cells:
      - Cells
      - What is judged
    * - liberty
-     - every cell in the Liberty files (INV_MB, PSTR, the slices and SLICE_SET_P)
+     - every cell in the Liberty files (INV_MB, PSTR, the slices, SLICE_SET_P and ALARM_LATCH)
      - OpenSTA and Yosys read the files; pins, area and conditions agree with LEF and
        Verilog; tables; senses and missing arcs where a state follows from the functions
        (not for the slices, whose SENSE and OUT have no function); specify delays within the
        tables' range
    * - arcs
-     - INV_MB and PSTR
+     - INV_MB, PSTR and ALARM_LATCH
      - one delay and slew point per table, pin capacitance, three leakage states and the
-       energy of a cycle, simulated again
+       energy of a cycle, simulated again. For the latch also SET to Q from every side state,
+       and at one point of each constraint and pulse-width table that the latch works at the
+       table's value and fails 30 percent short of it
    * - logic
-     - INV_MB and PSTR
-     - every input state in ngspice against Verilog and the Liberty function
+     - INV_MB, PSTR and ALARM_LATCH
+     - every input state in ngspice against Verilog and the Liberty function (for the latch,
+       sequences that the ff group allows)
 
 A cell with a ``bench`` in the configuration is not simulated by arcs ("a bench stands in"),
 so the slices' Liberty figures are judged only by our own spread runs and tests. The slices
 keep their quiet-switching benches because signoff's logic check needs an output with two
 known levels, and SENSE and OUT sit at 0 with no strike. The sensors and SLICE_END carry no
 Liberty and are noted as blocks with no Liberty.
+
+signoff does not simulate the latch's internal energy, since no input sequence it allows
+shows it, and it holds constraints, pulse widths, leakage and pin capacitance only roughly
+(the latch must work at 5 percent past a constraint and fail 30 percent short of it, and the
+others lie within a factor of 1.35). Tighter figures are ours to check, which
+``tests/test_sequential.py`` does (below).
 
 Tests
 -----
@@ -131,6 +268,24 @@ edges) and its pin capacitance with an ngspice deck that measures them with its 
 load. It also covers the crossing picks in both senses, an edge that never crosses, a
 second crossing, both orders of the side-state pick, the spread limit on either side of
 3 percent and of 2 ps, and garbled, missing and wrongly ported netlists.
+
+``tests/test_sequential.py`` runs every constraint kind and pulse width on a made-up latch in
+place of ngspice, whose Q follows where the edge under test lies against a threshold of its
+own at each table point. Each search must find every point's threshold, with the thresholds
+rising and falling along the table, and must fail where every offset passes or none does. The
+verdicts are tried just inside and just past the 1.1 push-out and the 10 percent window for
+each kind, the deeper of two dips of Q decides, and the widest side state of a pulse and the
+slowest of SET to Q are kept in both orders. The larger of the rise and fall setup and hold
+goes to ``$setuphold`` in both orders, leakage just inside and past its 1 percent settling
+fails as it should, and a missing or wrongly ported netlist fails before any run.
+
+Two tests compare the characteriser with hand-written decks in ``tests/cases/sequential``.
+At 96.6 ps and 23.4 fF, clock-to-Q and the falling transition of Q must lie within 1 and
+2 percent of the deck's ``.meas``, and the internal energy within 3 percent of the supply
+charge over the same window. The setup of CLR rising at 0.51636 ns on both pins is searched
+by ngspice itself in a control loop to 1.5 ps, and ours must lie at most one of its 5.9 ps
+steps above it, with 3 ps between the two simulations. CLR falling needs about 90 ps more at
+that point.
 
 Listed misses
 -------------
