@@ -170,9 +170,11 @@ A Q that must clear in time comes late near the limit, and there the result depe
 time step. We ran the three push-out kinds on the schematic latch at tt, before the layout was
 drawn, at several largest steps. At the 50 ps of the other runs their tables came out up to
 82 ps away from runs at 5 ps, at the points with slow CLR or SET ramps. At 10 ps every point
-lay within one bisection step of the 5 ps tables, so the push-out searches run at 10 ps. The
-kinds in which Q stays high, and the pulse widths, lay within one step of 10 ps runs at 50 ps,
-and keep it.
+lay within one bisection step of the 5 ps tables. On the extracted latch at tt, runs at 20 ps
+put every point of the three tables within two bisection steps (12 ps) of the 10 ps tables,
+and 33 of the 48 points on the same value, for about two thirds of the CPU time, so the
+push-out searches run at 20 ps. The kinds in which Q stays high, and the pulse widths, lay
+within one step of 10 ps runs at 50 ps, and keep it.
 
 Leakage
 ~~~~~~~
@@ -215,9 +217,10 @@ Runs and time
 
 That is 105 runs per corner. We timed the latch alone on the extracted netlist with ``time``, three ngspice runs at once, on
 commit 3b5db66 on an 8-core machine shared with other work. It took 1484 s of CPU at tt (520 s
-of wall time) and 1610 s at ss (593 s). The three push-out searches at 10 ps take about half of
-it and SET to Q from four side states a sixth. On 2 cores the latch therefore adds about
-26 minutes to the characterisation in CI, against about 4 minutes for all the other cells.
+of wall time) and 1610 s at ss (593 s). The three push-out searches at 10 ps took about half of
+it and SET to Q from four side states a sixth. ``make`` with the push-out searches at 20 ps
+(commit 421f32a, every cell at both corners, on 8 cores shared with other work) took 51.6
+minutes of CPU against 62.4 at 10 ps. The CI times on 2 cores are in ``doc/ci_times.rst``.
 
 Sign-off
 --------
