@@ -150,6 +150,58 @@ lines are joined by poly in the same way.
 .. image:: images/alarm_latch.png
    :width: 100%
 
+The latch's Liberty view (``lib/mesa_bulk_tt_1p20V_27C.lib`` at commit 9abacad) is set
+beside sg13g2_dfrbpq_1 in the kit's typical library (1.2 V, 25 C) below. Delays are at an
+input slew of 0.0966 ns and a load of 0.0234 pF, and constraints at 0.516 ns on both pins.
+The kit flop's D takes the place of our CLR, and its RESET_B that of our SET, so the edges
+differ (our SET sets and their RESET_B clears).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ALARM_LATCH
+     - sg13g2_dfrbpq_1
+   * - area (um2)
+     - 47.17
+     - 48.99
+   * - CLK to Q (ns)
+     - 0.491 (Q falling)
+     - 0.247 falling, 0.260 rising
+   * - Q fall transition (ns)
+     - 0.121
+     - 0.079
+   * - SET to Q rising, RESET_B to Q falling (ns)
+     - 0.165
+     - 0.319
+   * - setup of CLR or D, rising / falling (ns)
+     - 0.346 / 0.428
+     - 0.186 / 0.168
+   * - hold of CLR or D, rising / falling (ns)
+     - -0.234 / 0.018
+     - -0.140 / -0.094
+   * - recovery / removal of SET or RESET_B (ns)
+     - 0.117 / 0.041
+     - 0.191 / -0.178
+   * - least CLK pulse, high / low (ns)
+     - 0.430 / 0.363
+     - 0.852 / 0.852
+   * - least SET pulse (ns)
+     - 0.358
+     - none given
+   * - input capacitance CLK / CLR or D / SET or RESET_B (fF)
+     - 8.6 / 3.0 / 3.6
+     - 2.8 / 1.4 / 5.1
+   * - leakage (pW)
+     - 308
+     - 511
+
+The latch is slower from the clock and loads the clock more than the kit's flop. Q falls
+through TB, which rises through the slave NOR's PMOS stack (0.42 um on SET in series with
+0.84 um on T), and CLK drives three transmission-gate and feedback devices, one of them
+0.84 um, besides the clock inverter. Neither matters much in a monitor that is cleared once a
+strike has been counted, and SET, the input that matters, reaches Q in two gates.
+
 The generator checks each device against the two columns beside its gate line, so the
 schematic's series order must follow the layout's. The NWell (from 1.75 um) and pSD (1.76 to
 3.60 um) cover the cell from edge to edge and 0.24 um and 0.07 um past it, as the kit's row

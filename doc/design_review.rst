@@ -239,6 +239,21 @@ of that review. Its later findings come with the parts that they concern.
      - ``make`` installs with pip's build isolation, and .ci/run runs exactly ``make`` and
        ``make check`` with an empty HOME after checking the tools
      - ``bash .ci/run`` on a clean clone, with the times in ``doc/ci_times.rst``
+   * - 17
+     - For ALARM_LATCH's setup of CLR falling, hold of CLR rising and removal of SET, a
+       passing point leaves Q at 1, so a push-out rule has no clock-to-Q to compare with,
+       every trial passes, and the bisection reports its own search limit
+     - Liberty constraints wrong
+     - Those three kinds pass while Q stays within 10 percent of VDD for 2.5 ns after the
+       last edge, the other three by the push-out rule, on the kit's 4 x 4 constraint
+       template. The first run of a search holds both ends, and a low end that passes or a
+       high end that fails stops it with an error
+     - ``tests/test_sequential.py``: every kind on a made-up latch with its points in both
+       orders, a kind that never fails and one that never passes (both refused), and the
+       push-out and held window just inside and past their limits. The setup of CLR rising
+       and the clock-to-Q are compared with hand-written ngspice decks
+       (``tests/cases/sequential``), and signoff's arcs check runs one point of each table at
+       tt and ss
    * - 18
      - With three extracted latches in every strike run, and the M4/M5 fault judged on the
        whole bench, the strike bench and the faults grow to at least 22 minutes on 2 cores,
