@@ -15,8 +15,9 @@ The sensor follows the PS-BBICS journal paper (M. Andjelkovic et al., "PS-BBICS:
 | SLICE_END | end of a slice's BP island, ties, well separation, supply stripes | BP VDD VSS | 3.36 x 7.56 um | drawn, stated bench |
 | SLICEn_PSBBICS_P | n monitored INV_MB and one PSBBICS_P (n = 2, 4, 10 shipped) | A0..An-1 Y0..Yn-1 BP VG SENSE OUT VDD VSS | see doc/slice_template.rst | drawn, quiet-switching bench, Liberty of the Ai to Yi arcs |
 | SLICE_SET_P | SLICE2, SLICE4 and SLICE10 abutted | S2_..., S4_..., S10_... VDD VSS | 57.12 x 7.56 um | drawn, quiet-switching bench, Liberty of the Ai to Yi arcs |
+| ALARM_LATCH | row cell: SET sets Q at once, a rising CLK with CLR high clears it unless SET is high | SET CLK CLR Q VDD VSS | 12.48 x 3.78 um (26 sites) | drawn, Liberty at tt and ss, latch threshold in the strike bench |
 
-Everything else in the plan (the latch, the routed block, the re-sizing and the N sensors) is listed in `signoff/pending` until it is built. The design notes are in `doc/`.
+Everything else in the plan (the routed block, the re-sizing and the N sensors) is listed in `signoff/pending` until it is built. A row cell such as ALARM_LATCH makes signoff ask for a routed block, so until bulk_monitor is built the last line reads `SIGNOFF OPEN`, with only that item open. The design notes are in `doc/`.
 
 ## Tools
 
