@@ -75,6 +75,7 @@ def main(argv=None):
     from . import views
     from .cdl import CdlError
     from .characterise import CharacteriseError
+    from .liberty import LibertyError
     from .ngspice import SpiceError
     from .verilog import VerilogError
 
@@ -94,7 +95,7 @@ def main(argv=None):
         try:
             written = views.one(name, args.out, jobs=args.jobs) if name else views.library(jobs=args.jobs)
         except (views.ViewError, CharacteriseError, SpiceError, VerilogError, CdlError, CellError, LefError,
-                SchematicError, DeckError, slices.SliceError, OSError) as error:
+                LibertyError, SchematicError, DeckError, slices.SliceError, OSError) as error:
             print(f"mesa_bulk views: {error}", file=sys.stderr)
             return 1
         for path in written:
