@@ -356,9 +356,11 @@ widest and the output inverter at l = 0.40 um, and both passed.
 Sign-off
 --------
 
-``make check`` runs ``signoff run signoff/mesa_bulk.toml`` whole. INV_MB and PSTR pass drc,
-lvs, pex, lef, original and logic at tt and ss, with INV_MB's BP biased to VDD for the logic
-check. BBICS_P, PSBBICS_P and SLICE_END have no logic function, so a stated bench with its
+``make check`` runs ``signoff run signoff/mesa_bulk.toml`` whole. INV_MB, PSTR and ALARM_LATCH
+pass drc, lvs, pex, lef, original, logic, liberty and arcs at tt and ss, with INV_MB's BP
+biased to VDD for the logic check. ALARM_LATCH, the one row cell, also passes abutment with
+itself and kit cells in every flip. A row cell makes signoff ask for a routed block as well,
+and that item stays open on ``signoff/pending`` until bulk_monitor is built. BBICS_P, PSBBICS_P and SLICE_END have no logic function, so a stated bench with its
 own binding rows stands in for the logic check:
 
 .. list-table::
@@ -381,6 +383,6 @@ own binding rows stands in for the logic check:
      - current into BP held at VDD/2
      - at most 1 nA
 
-Liberty, and with it the arcs check, comes with the characteriser, which is still on
-``signoff/pending``. The areas above are LEF sizes. signoff's ``area_um2`` figure is the
+The Liberty views come from ``python -m mesa_bulk views`` (see ``doc/characterisation.rst``).
+The areas above are LEF sizes. signoff's ``area_um2`` figure is the
 layout's bounding box, which includes the half rails and the NWell beyond the outline.
