@@ -7,12 +7,34 @@ part: 25 runs per corner, about 11 s each, for SLICE_SET_P at tt and ss. Each pl
 is judged on the shortest check that sees it, so the M4/M5 exchange needs one strike run per
 corner (row stretch_margin_let10) and the bulk strap only LVS of SLICE10.
 
-The latch threshold adds 7 runs of about 18 s to each corner of the strike bench, and the
-quiet-latch bench is one run of 19 s per corner. In ``signoff run signoff/mesa_bulk.toml
---only spec -j 2`` on commit 448cce7 the strike bench took 410 s at tt and 412 s at ss side by
-side, within the 8 minutes budgeted for it, and the whole spec group took 502 s. Other jobs
-shared the machine during that run. The whole of ``.ci/run`` has not been timed again since
-the latch runs were added, and the tables below come from before them.
+ALARM_LATCH brings most of the growth. Its characterisation takes 105 ngspice runs a corner,
+most of them in the constraint searches, and the strike bench adds 7 runs of about 20 s a
+corner for the latch threshold and one quiet-latch run. signoff's arcs and logic checks now
+simulate the latch too.
+
+.. list-table:: ``bash .ci/run`` on a clean clone of commit 621308d under ``taskset -c 0,1`` (2 cores)
+   :header-rows: 1
+
+   * - Step
+     - 2 cores
+   * - ``make`` (pip install, the build of every cell and slice, and the views with 292 ngspice
+       runs of characterisation, 210 of them the latch's)
+     - 1086 s
+   * - ``make check``: build and views, already current
+     - 1 s
+   * - ``signoff run`` (spec with the latch runs 477 s, arcs 428 s and logic 447 s alongside
+       it, the five planted faults 42 s)
+     - 521 s
+   * - pytest (1136 tests and 2 expected failures)
+     - 202 s
+   * - ``make check`` in all
+     - 724 s
+   * - the whole of ``.ci/run``
+     - 30 min 11 s
+
+The run ended with ``SIGNOFF OPEN``, the routed block being the one open item, and exit 0.
+The commits after 621308d up to the one that added this table change only documents.
+The tables below come from before the latch.
 
 .. list-table:: ``bash .ci/run`` on a clean clone of commit c49da7c under ``taskset -c 0,1`` (2 cores)
    :header-rows: 1
