@@ -17,7 +17,7 @@ simulate the latch too.
 
    * - Step
      - 2 cores
-   * - ``make`` (pip install, the build of every cell and slice, and the views with 292 ngspice
+   * - ``make`` (pip install, the build of every cell and slice, and the views with 294 ngspice
        runs of characterisation, 210 of them the latch's)
      - 1086 s
    * - ``make check``: build and views, already current
