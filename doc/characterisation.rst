@@ -72,7 +72,9 @@ as the power of every source. Cells with more than six inputs (SLICE10_PSBBICS_P
 SLICE_SET_P) are taken with every input low, every input high and each input high alone, and
 their cell_leakage_power is the mean of those states. Liberty lists a leakage group for each
 state of cells with up to four inputs. Analog pins (the slices' BP and VG) get the charge of a
-50 mV step from their rest level (BP floating, VG at 0.8 V) over 4 ns. A test holds SLICE2's
+50 mV step from their rest level (BP floating, VG at 0.8 V) over 4 ns. The extracted netlist
+has no junction from the NWell island to the substrate, so BP's value leaves out the island's
+well diode, 16.9 fF more on SLICE10 at 1.2 V (Strike results). A test holds SLICE2's
 values (6.65 fF on BP, 0.88 fF on VG at tt) within 10 percent of the imaginary part of each
 pin's admittance at 100 MHz.
 

@@ -281,6 +281,12 @@ of that review. Its later findings come with the parts that they concern.
        inputs switch), and the latch rows at tt and ss. At ss the operating point starts the
        latch with Q high. A clearing CLK pulse of 0.3 ns left the extracted latch, with a
        weaker slave SET NOR, at 0.98 V and the run failed, so the pulse is now 1 ns
+   * - V1
+     - The slices' BP capacitance in Liberty leaves out the island's well diode, 16.9 fF
+       more on SLICE10 at 1.2 V (Strike results)
+     - figure misread
+     - Characterisation and views says so under Characteriser
+     - no test: a change to the documents
 
 Routed block
 ------------
